@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile  builds, tests and signs off agorom
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TMPDIR   ?= /tmp
+export TMPDIR
+
+TCLSH    ?= tclsh
+YOSYS    ?= yosys
+SIGNOFF  ?= signoff
+
+GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
+SEQUENCER = build/spice/agorom_seq.spice
+
+.PHONY: all array seq read seq-quick check signoff clean
+
+WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
+
+all: array seq read
+
+# ---- ROM columns -----------------------------------------------------------
+array: $(GENERATED)
+
+$(GENERATED) &: rom/code.hex scripts/gen_array.tcl scripts/rom.tcl
+	$(TCLSH) scripts/gen_array.tcl
+
+# ---- sequencer -------------------------------------------------------------
+SEQ_NETLIST = build/synth/agorom_seq.v
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+seq: $(SEQUENCER)
+
+$(SEQ_NETLIST): rtl/agorom_seq.sv flow/seq_synth.tcl
+	mkdir -p build/synth
+	$(YOSYS) -q -l build/synth/agorom_seq.log -c flow/seq_synth.tcl
+
+$(SEQUENCER): $(SEQ_NETLIST) rtl/agorom_seq.sv scripts/verilog2spice.tcl
+	mkdir -p build/spice
+	$(TCLSH) scripts/verilog2spice.tcl $(SEQ_NETLIST) rtl/agorom_seq.sv $@
+
+# quick Icarus check of the RTL and of the mapped netlist
+seq-quick: $(SEQ_NETLIST)
+	mkdir -p build/seq_quick
+	for source in rtl/agorom_seq.sv $(SEQ_NETLIST); do \
+	    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_quick_tb -o build/seq_quick/run.vvp \
+	        tests/cases/seq_quick_tb.sv $$source \
+	        $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v || exit 1; \
+	    vvp -n build/seq_quick/run.vvp | tee build/seq_quick/run.log; \
+	    grep -q '^failures = 0$$' build/seq_quick/run.log || exit 1; \
+	    grep -q '^unknown_outputs = 0$$' build/seq_quick/run.log || exit 1; \
+	done
+
+# ---- wake and read at tt ---------------------------------------------------
+read: array seq
+	$(SIGNOFF) sim signoff/agorom.toml wake --corner tt
+	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
+
+# ---- tests and sign-off ----------------------------------------------------
+check: array seq seq-quick
+	$(TCLSH) tests/run.tcl
+	$(SIGNOFF) run signoff/agorom.toml
+
+signoff: array seq
+	$(SIGNOFF) run signoff/agorom.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,137 @@
+agorom_header and agorom_pgood bench
+* ----------------------------------------------------------------------------
+* header.sp  header wake, read droop and sleep current
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The header, the detector and the kit cell load each have their own source,
+* so that the sleep currents are measured apart.
+Vhdr  vdd_hdr  0 {vdd}
+Vpg   vdd_pg   0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+Vsleep sleep_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 170n 0 170.2n {vdd})
+Rsleep sleep_src sleep 50
+
+* ----------------------------------------------------------------------------
+* Devices under test
+* ----------------------------------------------------------------------------
+X1 sleep vdd_hdr vddr 0      agorom_header
+X2 vddr  pg      vdd_pg 0    agorom_pgood
+Xpg_load pg 0 0 vdd_load vdd_load pg_buf sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Switched core load
+* ----------------------------------------------------------------------------
+* Ten KICK and word-line pulses of 0.9 pC each, 60 ns to 150 ns.
+Ccore vddr 0 2p                                    $ estimate, core capacitance
+Rcore vddr 0 3.6k                                  $ estimate, 0.5 mA at 1.8 V
+Icore vddr 0 pulse(0 3m 60n 100p 100p 200p 10n 10) $ estimate, KICK and word lines
+
+.control
+set num_threads=1
+save v(vdd_hdr) v(sleep) v(vddr) v(pg) i(Vhdr) i(Vpg)
+save @m.x1.xmph.msky130_fd_pr__pfet_01v8[id] @m.x1.xmnc.msky130_fd_pr__nfet_01v8[id]
+tran 10p 220n
+
+let supply = v(vdd_hdr)
+let vh = supply[0]*0.5
+let v95 = supply[0]*0.95
+let v05 = supply[0]*0.05
+let failures = 0
+
+* sleep current
+* SLEEP is high from the start, so the first 19 ns are the sleep state.
+let ihdr = 1
+let ipg = 1
+meas tran ihdr avg i(Vhdr) from=2n to=19n
+meas tran ipg avg i(Vpg) from=2n to=19n
+
+* wake
+let twake = -1
+let tpg = -1
+let ipgon = 1
+let ipeak = 1
+meas tran twake trig v(sleep) val=$&vh fall=1 targ v(vddr) val=$&v95 rise=1
+meas tran tpg trig v(sleep) val=$&vh fall=1 targ v(pg) val=$&vh rise=1
+meas tran ipgon avg i(Vpg) from=40n to=59n
+meas tran ipeak min i(Vhdr) from=20n to=50n
+
+* reads
+let vmin = -1
+meas tran vmin min v(vddr) from=55n to=165n
+
+* sleep entry
+let tsleep = -1
+meas tran tsleep trig v(sleep) val=$&vh rise=1 targ v(vddr) val=$&v05 fall=1
+
+* header and clamp overlap
+let iheader = abs(@m.x1.xmph.msky130_fd_pr__pfet_01v8[id])
+let iclamp = abs(@m.x1.xmnc.msky130_fd_pr__nfet_01v8[id])
+let overlap = 0.5*(iheader + iclamp - abs(iheader - iclamp))
+let ovwake = -1
+let ovsleep = -1
+meas tran ovwake max overlap from=20n to=50n
+meas tran ovsleep max overlap from=170n to=220n
+
+* results
+let t_vddr95_ns = twake*1e9
+let vddr_min_read_pct = 100*vmin/supply[0]
+let t_pg_ns = tpg*1e9
+let i_sleep_header_ua = -ihdr*1e6
+let i_sleep_pgood_ua = -ipg*1e6
+let i_sleep_ua = i_sleep_header_ua + i_sleep_pgood_ua
+let i_awake_pgood_ua = -ipgon*1e6
+let i_inrush_peak_ma = -ipeak*1e3
+let t_vddr_off_ns = tsleep*1e9
+let i_overlap_wake_ua = ovwake*1e6
+let i_overlap_sleep_ua = ovsleep*1e6
+
+* failed measurements
+* A failed meas keeps the value set above, so each one is checked.
+if ihdr = 1
+  let failures = failures + 1
+end
+if ipg = 1
+  let failures = failures + 1
+end
+if twake < 0
+  let failures = failures + 1
+end
+if tpg < 0
+  let failures = failures + 1
+end
+if ipgon = 1
+  let failures = failures + 1
+end
+if ipeak = 1
+  let failures = failures + 1
+end
+if vmin < 0
+  let failures = failures + 1
+end
+if tsleep < 0
+  let failures = failures + 1
+end
+if ovwake < 0
+  let failures = failures + 1
+end
+if ovsleep < 0
+  let failures = failures + 1
+end
+
+print t_vddr95_ns vddr_min_read_pct t_pg_ns i_sleep_ua
+print i_sleep_header_ua i_sleep_pgood_ua i_awake_pgood_ua i_inrush_peak_ma
+print t_vddr_off_ns i_overlap_wake_ua i_overlap_sleep_ua
+print failures
+if failures > 0
+  echo "Error: $&failures measurements failed"
+end
+.endc
+
+.end

@@ -1,0 +1,219 @@
+agorom_timing phase order and delays
+* ----------------------------------------------------------------------------
+* timing.sp  phase order, delays and current of agorom_timing
+* ----------------------------------------------------------------------------
+
+* supplies
+VVDDR vddr 0 {vdd}
+VHIGH high 0 {vdd}
+
+* clock, 50 MHz through 50 ohm
+VCLK clock_source 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
+RCLK clock_source clk 50
+
+* RDEN from a sequencer flop, dropped after the third CLK fall
+VRDEN rden_source 0 PWL(0 {vdd} 55.6n {vdd} 55.8n 0)
+RRDEN rden_source rden 1k
+
+* block under test
+XTIMING clk rden az azb kick pre wlen foot le leb vddr 0 agorom_timing
+
+* decoder on WLEN, row 5 selected
+RA0 high a0 1k
+RA1 0    a1 1k
+RA2 high a2 1k
+RA3 0    a3 1k
+XDECODER a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
++ wl12 wl13 wl14 wl15 vddr 0 agorom_decoder
+
+* column loads, 16 columns and 10 fF of wire each
+CAZ   az   0 58f   $ estimate, 16 x (2 fF gate NMOS + 1 fF NOR input)
+CAZB  azb  0 42f   $ estimate, 16 x 2 fF
+CKICK kick 0 207f  $ estimate, 16 x 12 fF Ck plus 5 fF
+CPRE  pre  0 34f   $ estimate, 16 x 1.5 fF
+CFOOT foot 0 42f   $ estimate, 16 x 2 fF
+CLE   le   0 26f   $ estimate, 16 x 1 fF
+CLEB  leb  0 26f   $ estimate, 16 x 1 fF
+CWLEN wlen 0 10f   $ estimate, wire to the decoder
+
+* word lines, 16 cell gates and 10 fF of wire each
+CWL0  wl0  0 21.2f $ estimate
+CWL1  wl1  0 21.2f $ estimate
+CWL2  wl2  0 21.2f $ estimate
+CWL3  wl3  0 21.2f $ estimate
+CWL4  wl4  0 21.2f $ estimate
+CWL5  wl5  0 21.2f $ estimate
+CWL6  wl6  0 21.2f $ estimate
+CWL7  wl7  0 21.2f $ estimate
+CWL8  wl8  0 21.2f $ estimate
+CWL9  wl9  0 21.2f $ estimate
+CWL10 wl10 0 21.2f $ estimate
+CWL11 wl11 0 21.2f $ estimate
+CWL12 wl12 0 21.2f $ estimate
+CWL13 wl13 0 21.2f $ estimate
+CWL14 wl14 0 21.2f $ estimate
+CWL15 wl15 0 21.2f $ estimate
+
+.control
+set num_threads=1
+save clk rden az azb kick pre wlen foot le leb wl5 vddr vvddr#branch
+tran 2p 80n 0 10p
+
+* supply and threshold
+let vsupply = -1
+meas tran vsupply find v(vddr) at=1n
+let half = vsupply/2
+
+* rising edge at 25 ns
+let clk_rise = -1
+let az_fall = -1
+let azb_rise = -1
+let kick_rise = -1
+let pre_fall = -1
+let wlen_rise = -1
+let le_rise = -1
+let leb_fall = -1
+let wl_rise = -1
+meas tran clk_rise  when v(clk)=$&half  rise=1 td=20n
+meas tran az_fall   when v(az)=$&half   fall=1 td=20n
+meas tran azb_rise  when v(azb)=$&half  rise=1 td=20n
+meas tran kick_rise when v(kick)=$&half rise=1 td=20n
+meas tran pre_fall  when v(pre)=$&half  fall=1 td=20n
+meas tran wlen_rise when v(wlen)=$&half rise=1 td=20n
+meas tran le_rise   when v(le)=$&half   rise=1 td=20n
+meas tran leb_fall  when v(leb)=$&half  fall=1 td=20n
+meas tran wl_rise   when v(wl5)=$&half  rise=1 td=20n
+
+* falling edge at 35 ns
+let clk_fall = -1
+let wlen_fall = -1
+let le_fall = -1
+let leb_rise = -1
+let az_rise = -1
+let azb_fall = -1
+let pre_rise = -1
+let kick_fall = -1
+meas tran clk_fall  when v(clk)=$&half  fall=1 td=30n
+meas tran wlen_fall when v(wlen)=$&half fall=1 td=30n
+meas tran le_fall   when v(le)=$&half   fall=1 td=30n
+meas tran leb_rise  when v(leb)=$&half  rise=1 td=30n
+meas tran az_rise   when v(az)=$&half   rise=1 td=30n
+meas tran azb_fall  when v(azb)=$&half  fall=1 td=30n
+meas tran pre_rise  when v(pre)=$&half  rise=1 td=30n
+meas tran kick_fall when v(kick)=$&half fall=1 td=30n
+
+* idle levels, CLK high with RDEN low
+let foot_idle = -9
+let az_idle = -9
+let azb_idle = -9
+let pre_idle = -9
+let kick_idle = -9
+let wlen_idle = -9
+let le_idle = -9
+let leb_idle = -9
+meas tran foot_idle find v(foot) at=70n
+meas tran az_idle   find v(az)   at=70n
+meas tran azb_idle  find v(azb)  at=70n
+meas tran pre_idle  find v(pre)  at=70n
+meas tran kick_idle find v(kick) at=70n
+meas tran wlen_idle find v(wlen) at=70n
+meas tran le_idle   find v(le)   at=70n
+meas tran leb_idle  find v(leb)  at=70n
+
+* supply current over two read cycles
+let i_average = 1
+meas tran i_average avg i(vvddr) from=5n to=45n
+
+* failed measurements
+let meas_failures = 0
+foreach name vsupply clk_rise az_fall azb_rise kick_rise pre_fall wlen_rise le_rise leb_fall wl_rise clk_fall wlen_fall le_fall leb_rise az_rise azb_fall pre_rise kick_fall
+  if $name < 0
+    let meas_failures = meas_failures + 1
+  end
+end
+foreach name foot_idle az_idle azb_idle pre_idle kick_idle wlen_idle le_idle leb_idle
+  if $name < -1
+    let meas_failures = meas_failures + 1
+  end
+end
+if i_average > 0
+  let meas_failures = meas_failures + 1
+end
+
+* delays from CLK rise
+let t_clk_az_ps   = (az_fall - clk_rise)*1e12
+let t_clk_azb_ps  = (azb_rise - clk_rise)*1e12
+let t_clk_kick_ps = (kick_rise - clk_rise)*1e12
+let t_clk_pre_ps  = (pre_fall - clk_rise)*1e12
+let t_clk_wlen_ps = (wlen_rise - clk_rise)*1e12
+let t_clk_wl_ps   = (wl_rise - clk_rise)*1e12
+let t_wlen_wl_ps  = (wl_rise - wlen_rise)*1e12
+let skew_az_azb_ps = (azb_rise - az_fall)*1e12
+
+* rising edge order
+let gap_az_kick_ps   = (kick_rise - az_fall)*1e12
+let gap_azb_kick_ps  = (kick_rise - azb_rise)*1e12
+let gap_az_pre_ps    = (pre_fall - az_fall)*1e12
+let gap_azb_pre_ps   = (pre_fall - azb_rise)*1e12
+let gap_kick_wlen_ps = (wlen_rise - kick_rise)*1e12
+let gap_pre_wlen_ps  = (wlen_rise - pre_fall)*1e12
+let gap_le_wlen_ps   = (wlen_rise - le_rise)*1e12
+
+* falling edge order
+let gap_wlen_az_fall_ps   = (az_rise - wlen_fall)*1e12
+let gap_wlen_azb_fall_ps  = (azb_fall - wlen_fall)*1e12
+let gap_wlen_pre_fall_ps  = (pre_rise - wlen_fall)*1e12
+let gap_le_az_fall_ps     = (az_rise - le_fall)*1e12
+let gap_leb_az_fall_ps    = (az_rise - leb_rise)*1e12
+let gap_le_pre_fall_ps    = (pre_rise - le_fall)*1e12
+let gap_az_kick_fall_ps   = (kick_fall - az_rise)*1e12
+let gap_azb_kick_fall_ps  = (kick_fall - azb_fall)*1e12
+let gap_pre_kick_fall_ps  = (kick_fall - pre_rise)*1e12
+let t_clk_wlen_fall_ps    = (wlen_fall - clk_fall)*1e12
+let t_clk_kick_fall_ps    = (kick_fall - clk_fall)*1e12
+
+* smallest ordered gap, LE against WLEN excluded
+let gap_min_ps = gap_az_kick_ps
+foreach name gap_azb_kick_ps gap_az_pre_ps gap_azb_pre_ps gap_kick_wlen_ps gap_pre_wlen_ps gap_wlen_az_fall_ps gap_wlen_azb_fall_ps gap_wlen_pre_fall_ps gap_le_az_fall_ps gap_leb_az_fall_ps gap_le_pre_fall_ps gap_az_kick_fall_ps gap_azb_kick_fall_ps gap_pre_kick_fall_ps
+  if $name < gap_min_ps
+    let gap_min_ps = $name
+  end
+end
+
+* idle levels with RDEN low
+let rden_low_ok = 1
+if foot_idle > 0.1*vsupply
+  let rden_low_ok = 0
+end
+if kick_idle > 0.1*vsupply
+  let rden_low_ok = 0
+end
+if wlen_idle > 0.1*vsupply
+  let rden_low_ok = 0
+end
+if le_idle > 0.1*vsupply
+  let rden_low_ok = 0
+end
+if azb_idle > 0.1*vsupply
+  let rden_low_ok = 0
+end
+if az_idle < 0.9*vsupply
+  let rden_low_ok = 0
+end
+if pre_idle < 0.9*vsupply
+  let rden_low_ok = 0
+end
+if leb_idle < 0.9*vsupply
+  let rden_low_ok = 0
+end
+
+let i_vddr_ua = -i_average*1e6
+
+print t_clk_az_ps t_clk_azb_ps t_clk_kick_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_wlen_wl_ps skew_az_azb_ps
+print gap_az_kick_ps gap_azb_kick_ps gap_az_pre_ps gap_azb_pre_ps gap_kick_wlen_ps gap_pre_wlen_ps gap_le_wlen_ps
+print gap_wlen_az_fall_ps gap_wlen_azb_fall_ps gap_wlen_pre_fall_ps gap_le_az_fall_ps gap_leb_az_fall_ps gap_le_pre_fall_ps
+print gap_az_kick_fall_ps gap_azb_kick_fall_ps gap_pre_kick_fall_ps t_clk_wlen_fall_ps t_clk_kick_fall_ps
+print gap_min_ps i_vddr_ua rden_low_ok meas_failures
+.endc
+
+.end

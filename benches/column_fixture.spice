@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* column_fixture.spice  column 0 with its timing and decoder
+* ----------------------------------------------------------------------------
+* Bench fixture of the hold and mismatch benches. The other fifteen columns
+* are replaced by capacitors on the phase and word lines.
+.subckt column_fixture CLK RDEN A0 A1 A2 A3 QL VDDR VSS
+
+XTIM CLK RDEN AZ AZB KICK PRE WLEN FOOT LE LEB VDDR VSS agorom_timing
+XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 VDDR VSS agorom_decoder
+XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS agorom_col0
+
+* fifteen more columns and the wires across them (estimate)
+CLAZ   AZ   VSS 80f
+CLAZB  AZB  VSS 50f
+CLKICK KICK VSS 150f
+CLPRE  PRE  VSS 28f
+CLFOOT FOOT VSS 33f
+CLLE   LE   VSS 28f
+CLLEB  LEB  VSS 28f
+CLWL0  WL0  VSS 21f
+CLWL1  WL1  VSS 21f
+CLWL2  WL2  VSS 21f
+CLWL3  WL3  VSS 21f
+CLWL4  WL4  VSS 21f
+CLWL5  WL5  VSS 21f
+CLWL6  WL6  VSS 21f
+CLWL7  WL7  VSS 21f
+CLWL8  WL8  VSS 21f
+CLWL9  WL9  VSS 21f
+CLWL10 WL10 VSS 21f
+CLWL11 WL11 VSS 21f
+CLWL12 WL12 VSS 21f
+CLWL13 WL13 VSS 21f
+CLWL14 WL14 VSS 21f
+CLWL15 WL15 VSS 21f
+.ends column_fixture

@@ -1,0 +1,52 @@
+# Design failures
+
+Each failure met while designing agorom, with its cause and its fix. Figures are from the schematic
+unless a note says otherwise.
+
+## 1 Slow 0-read at ss_cold
+
+The first cut of the column read a 0 in 5.7 ns at ss_cold (access bench, schematic), against 7 ns for
+the row and 4 ns for the stretch. The bitline fell within 0.5 ns of the word line, but the sense
+inverter's output Y took about 4 ns to rise. The inverter (0.42/0.35 both ways) ran in weak inversion
+at the trip point, and Y carried the 14 fF gate of the long keeper (0.42/4).
+
+The keeper was split into a long limiter on the supply side with its gate on VSS and a minimum
+switch on Y, which leaves Y about 6 fF. The inverter became 0.84/0.25 over 0.42/0.25. The worst
+transition then took 2.9 ns at ss_cold (access bench, schematic).
+
+## 2 Leaky always-on PMOS
+
+pfet_01v8 at L 0.15 leaks about 57 nA/um at ff_hot, against about 3 pA/um at L 0.3, so a few
+minimum devices on VDD would spend the power-down budget. Every PMOS that is off in power-down on VDD
+(header, its driver, power-good detector, output clamps) is drawn at L 0.3.
+
+## 3 Side comments rejected by ngspice
+
+ngspice-45 stops on a `*` after a device line ("unknown parameter (*)"). Side comments on device lines
+use `$`.
+
+## 4 Parameters inside .control
+
+ngspice does not expand `{vdd}` inside `let` and `meas` lines of a `.control` block, and a `meas` that
+fails keeps no value, so every figure after it fails too. The benches measure the supply from a saved
+node and use `$&name` for computed times. A `save` list must name every vector that a later line
+reads.
+
+## 5 Auto-zero gate too resistive at ss_cold
+
+With 1 um on each side the gate measured 31.7 kOhm at ss_cold with VDDR at 95%, a gate time constant
+of 4.6 ns against the 1 ns budget (azloop bench, schematic). The NMOS carries the gate there, because
+X sits near 0.6 V. It was widened to 4 um and the PMOS to 2 um, which gave 0.53 ns.
+
+## 6 Q glitch on a 1 after a 1
+
+The wider gate loads AZ more, so AZ fell later, and the latch opened while AZ still forced D to 0.
+Q0 dipped out of its band in a read of 1 after 1 (1.2 ns at ss_cold, access bench). LE is now the
+NOR of the inverted clock and AZ, so the latch opens only once AZ is low.
+
+## 7 Slow 0 after a 0
+
+A 0-read after a 0-read took 3.7 ns at ss_cold, because the bitline is pre-charged only to about
+0.84 V after a 0 and passed 0.27 of its fall to X. Cc was doubled to 76 fF (0.45 of the swing), and
+the NOR's NMOS on Y was widened to 1 um to lower its threshold. The worst transition then took
+2.6 ns (access bench, schematic).
