@@ -14,7 +14,7 @@ SIGNOFF  ?= signoff
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array seq read seq-quick check signoff clean
+.PHONY: all array array-check seq read seq-quick check signoff clean
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -25,6 +25,13 @@ array: $(GENERATED)
 
 $(GENERATED) &: rom/code.hex scripts/gen_array.tcl scripts/rom.tcl
 	$(TCLSH) scripts/gen_array.tcl
+
+# the committed columns equal a fresh run of their generator
+array-check:
+	mkdir -p build/array
+	$(TCLSH) scripts/gen_array.tcl rom/code.hex build/array
+	cmp build/array/agorom_col0.spice spice/agorom_col0.spice
+	cmp build/array/agorom_array.spice spice/agorom_array.spice
 
 # ---- sequencer -------------------------------------------------------------
 SEQ_NETLIST = build/synth/agorom_seq.v
@@ -58,7 +65,7 @@ read: array seq
 	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
 
 # ---- tests and sign-off ----------------------------------------------------
-check: array seq seq-quick
+check: array-check seq seq-quick
 	$(TCLSH) tests/run.tcl
 	$(SIGNOFF) run signoff/agorom.toml
 
