@@ -54,14 +54,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(a0) v(a1) v(a2) v(a3) v(xcore.vddr) v(xcore.az) v(xcore.wl5)
-+ v(xcore.xarr.xcol0.xs.x) v(xcore.xarr.xcol0.bl)
++ v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl)
 tran 20p 110n
 
 * step and bitline at the 1-read of row 5 (second cycle)
 meas tran t_az when v(xcore.az)=0.9 fall=2
 meas tran t_wl when v(xcore.wl5)=0.9 rise=1
-meas tran x_az find v(xcore.xarr.xcol0.xs.x) at=t_az
-meas tran x_wl find v(xcore.xarr.xcol0.xs.x) at=t_wl
+meas tran x_az find v(xcore.xarr.xcol0.x) at=t_az
+meas tran x_wl find v(xcore.xarr.xcol0.x) at=t_wl
 meas tran vddr_wl find v(xcore.vddr) at=t_wl
 let step_mv = 1e3 * (x_wl - x_az)
 let t_clk_wl_ns = 1e9 * (t_wl - 30n)

@@ -25,24 +25,24 @@ XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS ago
 XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 * test currents into the inner nodes
-IX 0 xcol.xs.x dc 0 ac 1
-IY 0 xcol.xs.y dc 0 ac 0
+IX 0 xcol.x dc 0 ac 1
+IY 0 xcol.y dc 0 ac 0
 
 .control
 set num_threads=1
 op
 let supply = v(vddr)
-print v(xcol.xs.x) v(xcol.xs.y)
+print v(xcol.x) v(xcol.y)
 
 * loop gain
 ac dec 40 1k 100g
-let x1 = v(xcol.xs.x)
-let y1 = v(xcol.xs.y)
+let x1 = v(xcol.x)
+let y1 = v(xcol.y)
 alter ix acmag=0
 alter iy acmag=1
 ac dec 40 1k 100g
-let x2 = v(xcol.xs.x)
-let y2 = v(xcol.xs.y)
+let x2 = v(xcol.x)
+let y2 = v(xcol.y)
 let loop = x2 * (x2 - ac1.y1) / (ac1.x1 * y2 - x2 * x2)
 let loop_mag = mag(loop)
 let loop_phase = 180 / pi * cph(loop)
@@ -64,13 +64,13 @@ alter ix acmag=1
 alter iy acmag=0
 op
 ac dec 40 1k 100g
-let x1 = v(xcol.xs.x)
-let y1 = v(xcol.xs.y)
+let x1 = v(xcol.x)
+let y1 = v(xcol.y)
 alter ix acmag=0
 alter iy acmag=1
 ac dec 40 1k 100g
-let x2 = v(xcol.xs.x)
-let y2 = v(xcol.xs.y)
+let x2 = v(xcol.x)
+let y2 = v(xcol.y)
 let det = ac3.x1 * y2 - x2 * ac3.y1
 let y11 = y2 / det
 let y12 = -x2 / det

@@ -30,17 +30,17 @@ XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(clk) v(vddr) v(ql) v(xfix.az) v(xfix.xcol.d) v(xfix.xcol.xs.x) v(xfix.xcol.bl)
+save v(clk) v(vddr) v(ql) v(xfix.az) v(xfix.xcol.d) v(xfix.xcol.x) v(xfix.xcol.bl)
 tran 20p 100n
 meas tran supply find v(vddr) at=1n
 
 * trip point: X at the third AZ fall, where the loop has settled
 meas tran t_az when v(xfix.az)=0.9 fall=3
-meas tran x_trip find v(xfix.xcol.xs.x) at=t_az
+meas tran x_trip find v(xfix.xcol.x) at=t_az
 
 * from 5 ns after CLK rise to 30 ns after it
 meas tran d_min min v(xfix.xcol.d) from=55n to=80n
-meas tran x_min min v(xfix.xcol.xs.x) from=55n to=80n
+meas tran x_min min v(xfix.xcol.x) from=55n to=80n
 meas tran ql_min min v(ql) from=55n to=80n
 let hold_ok = (d_min ge 0.9 * supply) * (ql_min ge 0.9 * supply)
 let margin_mv = 1e3 * (x_min - x_trip)

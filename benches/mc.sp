@@ -31,7 +31,7 @@ XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(clk) v(vddr) v(ql) v(xfix.az) v(xfix.xcol.xs.x)
+save v(clk) v(vddr) v(ql) v(xfix.az) v(xfix.xcol.x)
 tran 20p 120n
 meas tran supply find v(vddr) at=1n
 
@@ -40,14 +40,14 @@ meas tran supply find v(vddr) at=1n
 meas tran t_az0 when v(xfix.az)=0.9 fall=3
 meas tran t_az1 when v(xfix.az)=0.9 fall=4
 meas tran t_az3 when v(xfix.az)=0.9 fall=6
-meas tran trip0 find v(xfix.xcol.xs.x) at=t_az0
-meas tran trip1 find v(xfix.xcol.xs.x) at=t_az1
-meas tran trip3 find v(xfix.xcol.xs.x) at=t_az3
+meas tran trip0 find v(xfix.xcol.x) at=t_az0
+meas tran trip1 find v(xfix.xcol.x) at=t_az1
+meas tran trip3 find v(xfix.xcol.x) at=t_az3
 
 * X late in each evaluation, and the latched words
-meas tran x0 max v(xfix.xcol.xs.x) from=55n to=59.5n
-meas tran x1 min v(xfix.xcol.xs.x) from=75n to=79.5n
-meas tran x3 min v(xfix.xcol.xs.x) from=115n to=119.5n
+meas tran x0 max v(xfix.xcol.x) from=55n to=59.5n
+meas tran x1 min v(xfix.xcol.x) from=75n to=79.5n
+meas tran x3 min v(xfix.xcol.x) from=115n to=119.5n
 meas tran q_a find v(ql) at=39.8n
 meas tran q_b find v(ql) at=59.8n
 meas tran q_c find v(ql) at=79.8n

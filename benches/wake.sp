@@ -54,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(a0) v(a1) v(a2) v(a3) v(qv) v(ready) i(vdd)
 + v(xdut.rden) v(xdut.xcore.vddr) v(xdut.xcore.az)
-+ v(xdut.xcore.xarr.xcol0.xs.x) v(xdut.xcore.xarr.xcol0.xs.y)
++ v(xdut.xcore.xarr.xcol0.x) v(xdut.xcore.xarr.xcol0.y)
 tran 50p 760n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -71,8 +71,8 @@ print p_read_mw
 * rail and auto-zero at the first AZ fall
 meas tran t_az when v(xdut.xcore.az)=$&high fall=1
 meas tran vddr_az find v(xdut.xcore.vddr) at=t_az
-meas tran x_az find v(xdut.xcore.xarr.xcol0.xs.x) at=t_az
-meas tran y_az find v(xdut.xcore.xarr.xcol0.xs.y) at=t_az
+meas tran x_az find v(xdut.xcore.xarr.xcol0.x) at=t_az
+meas tran y_az find v(xdut.xcore.xarr.xcol0.y) at=t_az
 let vddr_az_pct = 100 * vddr_az / supply
 let az_residual_mv = 1e3 * (x_az - y_az)
 print vddr_az_pct az_residual_mv

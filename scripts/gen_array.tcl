@@ -31,10 +31,13 @@ proc column {bit words wordlines} {
         set kind  [expr {$value ? "agorom_cell_u" : "agorom_cell_p"}]
         append text [format "XC%-2d WL%-2d BL VSS %s\n" $row $row $kind]
     }
-    append text "\n* bitline wire, 16 cell pitches of metal 1 (estimate)\n"
-    append text "CBLW BL VSS 3f\n"
+    # Column 0 is drawn, so its bitline wire comes from the extraction.
+    if {$bit != 0} {
+        append text "\n* bitline wire, 16 cell pitches of metal 1 (estimate)\n"
+        append text "CBLW BL VSS 3f\n"
+    }
     append text "\n* sense and latch\n"
-    append text "XS BL D AZ AZB KICK PRE FOOT VDDR VSS agorom_sense\n"
+    append text "XS BL X Y D AZ AZB KICK PRE FOOT VDDR VSS agorom_sense\n"
     append text "XL D LE LEB QL VDDR VSS agorom_latch\n"
     append text ".ends $name\n"
     return $text

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * agorom_sense.spice  auto-zeroed trip-point bitline sense
 * ----------------------------------------------------------------------------
-.subckt agorom_sense BL D AZ AZB KICK PRE FOOT VDDR VSS
+.subckt agorom_sense BL X Y D AZ AZB KICK PRE FOOT VDDR VSS
 
 * pre-charge
 XMPRE VDDR PRE BL VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ BL back up within 2 ns after a 0-read

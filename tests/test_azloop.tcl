@@ -22,7 +22,7 @@ if {![regexp {(?s)\.control.*?\.endc} $bench control]} {
 set deck [file join $test::scratch azloop_model.sp]
 set handle [open $deck w]
 puts $handle "azloop measure on a linear loop
-.subckt loop_model
+.subckt loop_model x y
 CX x 0 $cx
 RG x y $gate
 GM y 0 x 0 $gm
@@ -30,7 +30,7 @@ RO y 0 $ro
 CY y 0 $cy
 .ends
 .subckt column_model
-XS loop_model
+XS x y loop_model
 .ends
 XCOL column_model
 VDDR vddr 0 1.8
@@ -43,8 +43,8 @@ RAZ az 0 1k
 RPRE pre 0 1k
 RFOOT foot 0 1k
 RLEB leb 0 1k
-IX 0 xcol.xs.x dc 0 ac 1
-IY 0 xcol.xs.y dc 0 ac 0
+IX 0 xcol.x dc 0 ac 1
+IY 0 xcol.y dc 0 ac 0
 $control
 .end"
 close $handle
