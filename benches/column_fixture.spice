@@ -12,7 +12,7 @@ XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS agorom_col0
 
 * fifteen more columns and the wires across them (estimate)
-CLAZ   AZ   VSS 80f
+CLAZ   AZ   VSS 90f   $ 15 x 6 fF gate NMOS, 15 x 0.7 fF keeper gate
 CLAZB  AZB  VSS 50f
 CLKICK KICK VSS 150f
 CLPRE  PRE  VSS 28f

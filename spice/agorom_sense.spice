@@ -31,9 +31,13 @@ XTP X AZB Y VDDR sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * keeper
 * The long device sits on the supply side with its gate on VSS, so Y drives
-* only the small switch and not 14 fF of long gate.
-XMKL K VSS VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 40x the off-cell leakage, a tenth of the cell
-XMKS BL Y K VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum switch
+* only the small switch and not 14 fF of long gate. The keeper is held off
+* during auto-zero, because Y then sits at trip and the half-on switch would
+* lift the floating bitline, which drags X through Cc faster than the slow
+* loop at ss_cold can follow.
+XMKL K  VSS VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=4    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 40x the off-cell leakage, a tenth of the cell
+XMKA KA AZ  K    VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, off while AZ is high
+XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum switch
 
 * data, NOR(Y, AZ)
 XNP1 N1 AZ VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ series pair, twice the NMOS

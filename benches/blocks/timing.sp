@@ -27,7 +27,7 @@ XDECODER a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 + wl12 wl13 wl14 wl15 vddr 0 agorom_decoder
 
 * column loads, 16 columns and 10 fF of wire each
-CAZ   az   0 110f  $ estimate, 16 x 6 fF gate NMOS, 14 fF of NOR inputs and wire
+CAZ   az   0 121f  $ estimate, 16 x 6 fF gate NMOS, 16 x 0.7 fF keeper gate, 14 fF of NOR inputs and wire
 CAZB  azb  0 58f   $ estimate, 16 x 3 fF
 CKICK kick 0 207f  $ estimate, 16 x 12 fF Ck plus 5 fF
 CPRE  pre  0 34f   $ estimate, 16 x 1.5 fF

@@ -50,3 +50,18 @@ A 0-read after a 0-read took 3.7 ns at ss_cold, because the bitline is pre-charg
 0.84 V after a 0 and passed 0.27 of its fall to X. Cc was doubled to 76 fF (0.45 of the swing), and
 the NOR's NMOS on Y was widened to 1 um to lower its threshold. The worst transition then took
 2.6 ns (access bench, schematic).
+
+## 8 Keeper on during auto-zero
+
+With X taken against the settled trip point (X after 400 ns of auto-zero in the same run), a 1 read
+after a 0 was decided on 55 mV against a 135 mV step at ss_cold with VDDR at 1.539 V, and on 107 mV
+at 1.62 V (mc bench, schematic). X sat 60 mV to 80 mV below trip when AZ fell. Wider or shorter
+inverters helped only in part, because the cause was elsewhere. During auto-zero Y sits at trip, so
+the keeper's switch is half on and lifts the bitline, which nothing pulls down because the
+pre-charge NMOS only sources current. The bitline then drags X through Cc faster than the auto-zero
+loop (unity gain near 6 MHz at ss_cold) can follow, and after a 0-read it does so from far below.
+
+A minimum PMOS gated by AZ now sits in series with the keeper, so the keeper is off during
+auto-zero and works as before during evaluation. The same read was then decided on 216 mV against a
+141 mV step with VDDR at 1.539 V and on 201 mV against 150 mV at 1.62 V, and the read-1 hold margin
+at ff_hot rose from 121 mV to 153 mV (mc and hold benches, schematic).
