@@ -11,14 +11,34 @@ VDD   VDD   0 {vdd}
 VHOST VHOST 0 {vdd}
 VSS   VSS   0 0
 
-* 50 MHz CLK
-VCLK CLKS 0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* 50 MHz CLK, held low for 300 ns after the fall that samples row 13 of the
+* first wake, so that the columns settle at their trip points
+VCLK CLKS 0 pwl(0 0 9.9n 0 10.1n {vdd} 19.9n {vdd} 20.1n 0 29.9n 0 30.1n {vdd} 39.9n {vdd}
++ 40.1n 0 49.9n 0 50.1n {vdd} 59.9n {vdd} 60.1n 0 69.9n 0 70.1n {vdd} 79.9n {vdd}
++ 80.1n 0 89.9n 0 90.1n {vdd} 99.9n {vdd} 100.1n 0 109.9n 0 110.1n {vdd} 119.9n {vdd}
++ 120.1n 0 129.9n 0 130.1n {vdd} 139.9n {vdd} 140.1n 0 149.9n 0 150.1n {vdd} 159.9n {vdd}
++ 160.1n 0 169.9n 0 170.1n {vdd} 179.9n {vdd} 180.1n 0 189.9n 0 190.1n {vdd} 199.9n {vdd}
++ 200.1n 0 209.9n 0 210.1n {vdd} 219.9n {vdd} 220.1n 0 229.9n 0 230.1n {vdd} 239.9n {vdd}
++ 240.1n 0 249.9n 0 250.1n {vdd} 259.9n {vdd} 260.1n 0 269.9n 0 270.1n {vdd} 279.9n {vdd}
++ 280.1n 0 289.9n 0 290.1n {vdd} 299.9n {vdd} 300.1n 0 309.9n 0 310.1n {vdd} 319.9n {vdd}
++ 320.1n 0 329.9n 0 330.1n {vdd} 339.9n {vdd} 340.1n 0 349.9n 0 350.1n {vdd} 359.9n {vdd}
++ 360.1n 0 369.9n 0 370.1n {vdd} 379.9n {vdd} 380.1n 0 389.9n 0 390.1n {vdd} 399.9n {vdd}
++ 400.1n 0 409.9n 0 410.1n {vdd} 419.9n {vdd} 420.1n 0 729.9n 0 730.1n {vdd} 739.9n {vdd}
++ 740.1n 0 749.9n 0 750.1n {vdd} 759.9n {vdd} 760.1n 0 769.9n 0 770.1n {vdd} 779.9n {vdd}
++ 780.1n 0 789.9n 0 790.1n {vdd} 799.9n {vdd} 800.1n 0 809.9n 0 810.1n {vdd} 819.9n {vdd}
++ 820.1n 0 829.9n 0 830.1n {vdd} 839.9n {vdd} 840.1n 0 849.9n 0 850.1n {vdd} 859.9n {vdd}
++ 860.1n 0 869.9n 0 870.1n {vdd} 879.9n {vdd} 880.1n 0 889.9n 0 890.1n {vdd} 899.9n {vdd}
++ 900.1n 0 909.9n 0 910.1n {vdd} 919.9n {vdd} 920.1n 0 929.9n 0 930.1n {vdd} 939.9n {vdd}
++ 940.1n 0 949.9n 0 950.1n {vdd} 959.9n {vdd} 960.1n 0 969.9n 0 970.1n {vdd} 979.9n {vdd}
++ 980.1n 0 989.9n 0 990.1n {vdd} 999.9n {vdd} 1000.1n 0 1009.9n 0 1010.1n {vdd} 1019.9n {vdd}
++ 1020.1n 0 1029.9n 0 1030.1n {vdd} 1039.9n {vdd} 1040.1n 0 1049.9n 0 1050.1n {vdd} 1059.9n {vdd}
++ 1060.1n 0)
 RCLK CLKS CLK 50
 
 * PD falls 0.5 ns after a CLK fall, the worst phase for the wake-up. The
 * second wake is cut by PD rising 1 ns before the fall that samples row 3.
-VPD PDS 0 pwl(0 {vdd} 60.5n {vdd} 60.7n 0 500.5n 0 500.7n {vdd} 540.5n {vdd} 540.7n 0
-+ 699.0n 0 699.2n {vdd})
+VPD PDS 0 pwl(0 {vdd} 60.5n {vdd} 60.7n 0 800.5n 0 800.7n {vdd} 840.5n {vdd} 840.7n 0
++ 999.0n 0 999.2n {vdd})
 RPD PDS PD 50
 
 * macro
@@ -54,8 +74,12 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(a0) v(a1) v(a2) v(a3) v(qv) v(ready) i(vdd)
 + v(xdut.rden) v(xdut.xcore.vddr) v(xdut.xcore.az)
-+ v(xdut.xcore.xarr.xcol0.x) v(xdut.xcore.xarr.xcol0.y)
-tran 50p 760n
++ v(xdut.xcore.wl0) v(xdut.xcore.wl2) v(xdut.xcore.wl5) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
++ v(xdut.xcore.xarr.xcol0.x) v(xdut.xcore.xarr.xcol1.x)
+
+* The step is bounded at 200 ps, which gave the same figures within 0.1% at
+* tt in half the time, because the long low half is quiet.
+tran 50p 1060n 0 200p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let high = 0.9 * supply
@@ -68,14 +92,36 @@ meas tran i_read avg i(vdd) from=$&t_from to=$&t_to
 let p_read_mw = -i_read * supply * 1e3
 print p_read_mw
 
-* rail and auto-zero at the first AZ fall
+* settled trip points of columns 0 and 1 at the end of the long low half
+meas tran trip0 find v(xdut.xcore.xarr.xcol0.x) at=729.8n
+meas tran trip1 find v(xdut.xcore.xarr.xcol1.x) at=729.8n
+
+* rail and auto-zero residual of column 0 at the first AZ fall
 meas tran t_az when v(xdut.xcore.az)=$&high fall=1
 meas tran vddr_az find v(xdut.xcore.vddr) at=t_az
 meas tran x_az find v(xdut.xcore.xarr.xcol0.x) at=t_az
-meas tran y_az find v(xdut.xcore.xarr.xcol0.y) at=t_az
 let vddr_az_pct = 100 * vddr_az / supply
-let az_residual_mv = 1e3 * (x_az - y_az)
+let az_residual_mv = 1e3 * (x_az - trip0)
 print vddr_az_pct az_residual_mv
+
+* Decision margins, X when the word line rises minus the settled trip.
+* Column 1 reads 1 first and 1 after two 1s (rows 0 and 2), and column 0
+* reads its lone 1 after five 0s (row 5). The read after the long low half
+* is row 14 or 15, as the number of edges to RDEN decides, and gives the step.
+meas tran t_row0  when v(xdut.xcore.wl0)=$&half rise=1
+meas tran t_row2  when v(xdut.xcore.wl2)=$&half rise=1
+meas tran t_row5  when v(xdut.xcore.wl5)=$&half rise=1
+let late_rows = v(xdut.xcore.wl14) + v(xdut.xcore.wl15)
+meas tran t_settled when late_rows=$&half rise=1 td=729.8n
+meas tran x1_row0   find v(xdut.xcore.xarr.xcol1.x) at=t_row0
+meas tran x1_row2   find v(xdut.xcore.xarr.xcol1.x) at=t_row2
+meas tran x0_row5   find v(xdut.xcore.xarr.xcol0.x) at=t_row5
+meas tran x0_settled find v(xdut.xcore.xarr.xcol0.x) at=t_settled
+let step_mv       = 1e3 * (x0_settled - trip0)
+let dm_first_mv   = 1e3 * (x1_row0 - trip1)
+let dm_after0_mv  = 1e3 * (x0_row5 - trip0)
+let dm_after11_mv = 1e3 * (x1_row2 - trip1)
+print step_mv dm_first_mv dm_after0_mv dm_after11_mv
 
 * host-side samples for the post script
 linearize v(clk) v(pd) v(xdut.rden) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(a0) v(a1) v(a2) v(a3) v(qv) v(ready)
