@@ -14,7 +14,7 @@ SIGNOFF  ?= signoff
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array array-check seq read seq-quick check signoff clean
+.PHONY: all array array-check seq layout layout-png read seq-quick check signoff clean
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -59,18 +59,44 @@ seq-quick: $(SEQ_NETLIST)
 	    grep -q '^unknown_outputs = 0$$' build/seq_quick/run.log || exit 1; \
 	done
 
+# ---- drawn column ----------------------------------------------------------
+MAGIC    ?= magic
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/agorom_col0.gds
+
+build/layout/agorom_col0.gds: layout/agorom_col0.tcl rom/code.hex scripts/rom.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/agorom_col0.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# small picture of the column for the datasheet
+layout-png: build/layout/agorom_col0.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/agorom_col0.png
+
 # ---- wake and read at tt ---------------------------------------------------
 read: array seq
 	$(SIGNOFF) sim signoff/agorom.toml wake --corner tt
 	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
 
 # ---- tests and sign-off ----------------------------------------------------
-check: array-check seq seq-quick
+# Both configurations run even when the first fails, and either failing
+# fails the target.
+check: array-check seq seq-quick layout
 	$(TCLSH) tests/run.tcl
-	$(SIGNOFF) run signoff/agorom.toml
+	status=0; \
+	$(SIGNOFF) run signoff/column.toml || status=1; \
+	$(SIGNOFF) run signoff/agorom.toml || status=1; \
+	exit $$status
 
-signoff: array seq
-	$(SIGNOFF) run signoff/agorom.toml
+signoff: array seq layout
+	status=0; \
+	$(SIGNOFF) run signoff/column.toml || status=1; \
+	$(SIGNOFF) run signoff/agorom.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
