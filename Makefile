@@ -14,7 +14,7 @@ SIGNOFF  ?= signoff
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array array-check seq layout layout-png read seq-quick check signoff clean
+.PHONY: all array array-check seq layout layout-png read seq-quick crossings check signoff clean
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -81,6 +81,10 @@ layout-png: build/layout/agorom_col0.gds
 read: array seq
 	$(SIGNOFF) sim signoff/agorom.toml wake --corner tt
 	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
+
+# ---- crossings, outside CI ---------------------------------------------------
+crossings: array seq layout
+	$(TCLSH) scripts/crossings.tcl
 
 # ---- tests and sign-off ----------------------------------------------------
 # Both configurations run even when the first fails, and either failing

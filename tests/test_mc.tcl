@@ -13,6 +13,9 @@ if {[string first $include $bench] < 0} {
     error "benches/mc.sp no longer includes the column fixture"
 }
 
+# The timing block and the decoder live inside the fixture that is replaced.
+regsub -all -line {^\.include \$ROOT/spice/\S+$} $bench "" bench
+
 # word-line pulses of one row: 0.2 ns edges, 50% at RISE + 1.1 ns
 proc word_line {rises} {
     set points {0 0}
