@@ -95,3 +95,82 @@ A second review of the plan, also made before simulation, added two cases.
      - minor
      - The mc bench reads rows 4, 5, 4, 5, 5, 5 and requires every read to be right.
      - mc bench prints ``margin1_last_mv`` beside ``margin1_mv``.
+
+Before column 0 was drawn, the landed circuit and the plan for the drawn column and the crossings
+were reviewed once more, against the specification, the plan and the netlists, for what drawing,
+extraction and the crossings would do to it. Findings 18 to 20 came from reading the landed
+circuit's waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Signoff flattens an extracted cell and rewrites only probes that start at an instance of it
+       in the deck itself, so probes inside the sense instance (``xcol0.xs.x``) would void the
+       wake, access, hold and mc runs once column 0 is extracted.
+     - serious
+     - X and Y are ports of agorom_sense, so BL, X, Y and D are nets of agorom_col0 itself, and
+       every deck probes only those. The layout labels them on metal.
+     - Every column bench in ``signoff run signoff/agorom.toml``, with column 0 extracted.
+   * - 13
+     - The kit's generator draws a 2 x 2 um MIM unit as 3.86 x 2.4 um of metal3, so a 3 x 3 array
+       does not fit the 8 um pitch, and one generator call joins every bottom plate, shorting KICK
+       to VSS.
+     - serious
+     - Ck and the eight Cg units are placed one at a time and stacked along the column with Ck in
+       the middle. Cc is turned.
+     - Magic DRC, the kit's KLayout deck and LVS in ``signoff run signoff/column.toml``. The access
+       bench prints ``step_mv`` on the extracted column.
+   * - 14
+     - Magic counts the metal4 over a MIM a second time, which adds 3 to 5% to each capacitor.
+     - minor
+     - Counted in the X budget. The extracted figures carry it and say so.
+     - The README's notes on the extracted column.
+   * - 15
+     - The wake bench printed X minus Y at the first AZ fall, which is about 3% of X minus trip
+       while the loop settles, so it bounded nothing.
+     - minor
+     - The wake and mc benches take trip as X after a long auto-zero in the same run (300 ns in
+       the wake bench, 400 ns in the mc bench) and print X minus that trip.
+     - wake bench prints ``az_residual_mv``. mc bench prints ``dm_first_mv``, ``dm_after0_mv`` and
+       ``dm_after11_mv``.
+   * - 16
+     - The kit's Liberty puts the always-on cells' leakage about 28 times above ngspice, so an
+       integrator who adds up the Liberty sees a power-down current 40 times the transistor figure.
+     - minor
+     - The datasheet gives both figures and says which is which.
+     - The datasheet, not written yet (listed in ``signoff/pending``).
+   * - 17
+     - Read power depends on the code, 0.361 mW with every cell programmed against 0.296 mW for
+       the test code at tt.
+     - minor
+     - The datasheet gives both.
+     - A make target outside CI with an all-programmed code, not written yet (listed with the
+       datasheet in ``signoff/pending``).
+   * - 18
+     - A 1 after a 0 was decided on 57 mV against a 157 mV step at ss_cold, and on 7 mV with VDDR at
+       95%, because X had not settled at trip when AZ fell.
+     - serious
+     - The keeper's switch, half on while Y sits at trip, lifted the floating bitline during
+       auto-zero and dragged X through Cc. A minimum PMOS gated by AZ now holds the keeper off
+       during auto-zero (doc/failures.md, note 8).
+     - Own row ``decision_margin``, mc bench at ss_cold with VDD at 1.62 V and 1.539 V, at least
+       75% of the step, and ``read_low_rail``.
+   * - 19
+     - Q pulses high for about 0.5 ns during a 0-read that follows a 0, because every read shows a
+       provisional 1 on D.
+     - minor
+     - The datasheet states that Q is valid from the access time until the next CLK rise.
+     - The datasheet, not written yet.
+   * - 20
+     - Q shows the latches' power-up state between wake and the first read, and pulses to 42% of
+       VDD when SLEEP falls at ff_hot.
+     - minor
+     - The datasheet states that Q is undefined while QV is low and gives the wake's inrush.
+     - The datasheet, not written yet.

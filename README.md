@@ -26,26 +26,58 @@ VDD is always on. VDDR is switched by the header and feeds the timing generator,
 
 ## Results
 
-The figures below come from one `signoff run signoff/agorom.toml` on the schematic, with estimated
-wire loads and no extracted layout. Each is the worst over the corners that its row names (tt; ss
-1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.98 V 85 C). The mismatch row ran 40 fixed-seed
-samples at each of its two corners.
+The figures below come from one `signoff run signoff/agorom.toml`. Column 0 is the drawn column,
+extracted by Magic with its wiring capacitance, and every bench that holds it simulates that
+extraction. The other fifteen columns, the timing block, the decoder, the header, the power-good
+detector, the clamps and the sequencer are simulated from their SPICE netlists with estimated wire
+loads, so signoff names the status "met on the schematic". Each figure is the worst over the corners
+that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.98 V 85 C). The
+mismatch row ran 40 fixed-seed samples at each of its two corners.
 
-| Figure                                        | Limit          | Result          | Corner       |
-|-----------------------------------------------|----------------|-----------------|--------------|
-| Wrong bits, wake and read of the test code    | 0              | 0               | every corner |
-| Wake-up, PD fall to first correct word        | at most 150 ns | 72.2 ns         | ss_cold      |
-| Access time, CLK rise to Q0 within 10%        | at most 7 ns   | 2.59 ns         | ss_cold      |
-| Read-1 hold, CLK high 30 ns                   | holds          | holds, 121 mV   | ff_hot       |
-| Mismatch, reads of 0 and 1 right              | 40 of 40       | 40 of 40        | ss_cold, ff_hot |
-| Power-down current                            | at most 2 uA   | 0.0064 uA       | ff_hot       |
-| Average read power at 50 MHz                  | at most 0.9 mW | 0.296 mW        | tt           |
-| Auto-zero loop phase margin                   | at least 45 deg| 93.1 deg        | fs_hot       |
-| Model access time against the column          | within 15%     | not built       |              |
+| Figure                                        | Limit           | Result          | Corner          | Column 0    |
+|-----------------------------------------------|-----------------|-----------------|-----------------|-------------|
+| Wrong bits, wake and read of the test code    | 0               | 0               | every corner    | extracted   |
+| Wake-up, PD fall to first correct word        | at most 150 ns  | 72.8 ns         | ss_cold         | extracted   |
+| Access time, CLK rise to Q0 within 10%        | at most 7 ns    | 3.40 ns         | ss_cold         | extracted   |
+| Read-1 hold, CLK high 30 ns                   | holds           | holds, 130 mV   | ff_hot          | extracted   |
+| Mismatch, reads of 0 and 1 right              | 40 of 40        | 40 of 40        | ss_cold, ff_hot | extracted   |
+| Power-down current                            | at most 2 uA    | 0.0064 uA       | ff_hot          | extracted   |
+| Average read power at 50 MHz                  | at most 0.9 mW  | 0.298 mW        | tt              | extracted   |
+| Auto-zero loop phase margin                   | at least 45 deg | 90.6 deg        | fs_hot          | extracted   |
+| Reads with VDDR at 1.539 V (own row)          | all right       | all right       | ss_cold         | extracted   |
+| Decision margin as a share of the step (own row) | at least 75%  | 121%            | ss_cold         | extracted   |
+| Model access time against the column          | within 15%      | not built       |                 |             |
 
-The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met on the schematic
-by the same figures. The real-number model, the sequencer's bench, reset test and flow, the drawn
-column and the planted faults are not built yet and stand in `signoff/pending`.
+The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
+figures.
+
+The decision margin is X when the word line rises minus the settled trip point, which is X after
+400 ns of auto-zero in the same run. The mc bench takes the worst of the first read after RDEN
+rises, a 1 after a 0 and a 1 after two 1s, and divides it by the step of a read after the long
+auto-zero. At ss_cold it was 121% at 1.62 V (step 131.5 mV) and 132% at 1.539 V (step 125.1 mV),
+and 107% at worst over the 40 mismatch samples at 1.62 V. The access bench measured a step of
+140 mV at ss_cold on the extracted column.
+
+## Drawn column
+
+`layout/agorom_col0.tcl` draws agorom_col0 from the kit's device generators as a slice that sixteen
+copies abut into the array. `signoff run signoff/column.toml` judges it alone: Magic DRC and the
+kit's KLayout deck are clean, netgen LVS matches, and `column_read` is met at the five corners on
+the extraction. The figures below come from that run and from the extracted netlist that it wrote
+(`build/extracted/agorom_col0.spice`), against the budgets of the plan.
+
+| Figure                         | Budget         | Drawn        |
+|--------------------------------|----------------|--------------|
+| Pitch                          | at most 8 um   | 8.00 um      |
+| Height                         | at most 45 um  | 37.52 um     |
+| Area                           |                | 300.16 um2   |
+| Capacitors inside the edges    | at least 0.67 um | 1.00 um    |
+| Wiring on X                    | at most 15 fF  | 14.56 fF     |
+| Wiring on BL                   | at most 15 fF  | 14.52 fF     |
+
+Magic counts the metal4 over each MIM a second time. That adds about 0.67 fF to each 2 x 2 um unit
+and 3.74 fF between X and BL over Cc, and the wiring figures above carry it. The 3.74 fF term is in
+both the X and the BL figure. A picture of the layout is in `doc/agorom_col0.png`.
 
 ## Tools
 
@@ -57,10 +89,19 @@ The project needs these tools on the PATH, with the SKY130 kit under `PDK_ROOT` 
 | yosys     | synthesis of the sequencer into sky130_fd_sc_hd cells           |
 | iverilog  | the sequencer's quick check                                     |
 | tclsh     | netlist generators, measurement scripts and the own tests       |
+| magic     | the drawn column, its DRC and extraction                        |
+| netgen    | LVS of the drawn column (through `signoff`)                     |
+| klayout   | the kit's DRC deck (through `signoff`) and the layout picture   |
 | signoff   | the project's sign-off (`signoff help`)                         |
 
+Scripts are in Tcl, except `scripts/layout_png.py`, because KLayout is scripted only in Python or
+Ruby. It runs under `$PYTHON_EXE`, which has the klayout module.
+
 `signoff run signoff/agorom.toml` runs every bench at the corners of the locked limits and holds each
-figure to the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
+figure to the specification. `signoff run signoff/column.toml` judges the drawn column alone. Both
+plant the faults under `tests/faults/` in a copy of the project and require each to be caught: the
+decoder's rows 5 and 6 swapped (caught by the read-1 hold) and the column drawn from the wrong bit
+of the code (caught by LVS). Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row
 and part that is not met or not built yet, with its reason.
 
@@ -82,9 +123,11 @@ Other targets are listed below.
 | `make array`       | types out the ROM columns from `rom/code.hex` (`scripts/gen_array.tcl`)  |
 | `make seq`         | synthesises the sequencer and writes its SPICE netlist under `build/`    |
 | `make seq-quick`   | Icarus check of the sequencer RTL and of its mapped netlist              |
+| `make layout`      | draws column 0 in Magic into `build/layout/`                             |
+| `make layout-png`  | writes the picture `doc/agorom_col0.png` with KLayout's Python module    |
 | `make read`        | the wake bench at tt and the list of the words read                      |
-| `make check`       | the sequencer's quick check, the own tests and `signoff run`             |
-| `make signoff`     | `signoff run signoff/agorom.toml`                                        |
+| `make check`       | the sequencer's quick check, the own tests and `signoff run` on both configurations |
+| `make signoff`     | `signoff run` on `signoff/column.toml` and `signoff/agorom.toml`         |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/agorom.toml BENCH --corner ss_cold`, or, for the block benches under
@@ -97,9 +140,10 @@ While designing, one bench runs at one corner with
 | spice/     | one block a file; `agorom_col0.spice` and `agorom_array.spice` are generated |
 | rom/       | the ROM code, `code.hex`                                                 |
 | rtl/       | the sequencer                                                            |
+| layout/    | the Magic script of column 0                                             |
 | flow/      | the sequencer's synthesis script                                         |
-| scripts/   | netlist generators                                                       |
+| scripts/   | netlist generators and the layout picture                                |
 | benches/   | sign-off decks, their measurement scripts and the block benches          |
 | signoff/   | configuration, copied locked limits and the pending list                 |
-| tests/     | own tests and their inputs in `cases/`                                  |
+| tests/     | own tests, their inputs in `cases/` and the planted faults in `faults/`  |
 | doc/       | datasheet, design review, failure notes                                  |

@@ -65,3 +65,27 @@ A minimum PMOS gated by AZ now sits in series with the keeper, so the keeper is 
 auto-zero and works as before during evaluation. The same read was then decided on 216 mV against a
 141 mV step with VDDR at 1.539 V and on 201 mV against 150 mV at 1.62 V, and the read-1 hold margin
 at ff_hot rose from 121 mV to 153 mV (mc and hold benches, schematic).
+
+## 9 Bitline wiring over budget in the first drawing
+
+The first drawing of column 0 put 16.5 fF of wiring on BL against the 15 fF budget (extraction by
+`signoff extract signoff/column.toml`). Several word lines ran under Cc's bottom plate, and the cells'
+ground line ran beside BL. The cell rows were moved down so that fewer word lines pass under Cc, and
+the ground line was moved 0.95 um away from BL. BL then carried 14.52 fF, of which 3.74 fF is Magic's
+second count of the metal4 over Cc.
+
+## 10 Generator traps met while drawing
+
+These cost drawing time and are recorded so that the next column does not meet them again.
+
+- Magic's `rotate 90` turns clockwise.
+- Each pfet from the kit's generator carries its own nwell inside its bounding box, 0.31 um past the
+  diffusion on a side without a gate contact and 0.5 um on a side with one, so a device with one gate
+  contact sits off-centre on the generator's origin.
+- Devices with gate contacts on both ends short the poly of stacked neighbours at a 1.2 um pitch, so
+  the cells are drawn with `botc 0`.
+- Below L 0.26 um with nf above 1, the generator alternates the gate contacts and leaves the fingers'
+  gates unjoined, so every device here is drawn with nf 1.
+- Magic's capm.11 keeps a capacitor 1.34 um from unrelated metal3, which sets the 1.14 um gap
+  between bottom plates of different nets. Cg units on one joined plate pass at 0.84 um.
+- Magic wants 0.235 um from a poly contact to P diffusion, more than the 0.19 um to N diffusion.
