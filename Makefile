@@ -78,7 +78,7 @@ layout-png: build/layout/agorom_col0.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/agorom_col0.png
 
 # ---- wake and read at tt ---------------------------------------------------
-read: array seq
+read: array seq layout
 	$(SIGNOFF) sim signoff/agorom.toml wake --corner tt
 	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
 
