@@ -11,8 +11,8 @@ VDD   VDD   0 {vdd}
 VHOST VHOST 0 {vdd}
 VSS   VSS   0 0
 
-* 50 MHz CLK, held low for 300 ns after the fall that samples row 13 of the
-* first wake, so that the columns settle at their trip points
+* 50 MHz CLK, held low for 300 ns from the fall at 420 ns, late in the first
+* wake's reads, so that the columns settle at their trip points
 VCLK CLKS 0 pwl(0 0 9.9n 0 10.1n {vdd} 19.9n {vdd} 20.1n 0 29.9n 0 30.1n {vdd} 39.9n {vdd}
 + 40.1n 0 49.9n 0 50.1n {vdd} 59.9n {vdd} 60.1n 0 69.9n 0 70.1n {vdd} 79.9n {vdd}
 + 80.1n 0 89.9n 0 90.1n {vdd} 99.9n {vdd} 100.1n 0 109.9n 0 110.1n {vdd} 119.9n {vdd}
@@ -77,8 +77,8 @@ save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v
 + v(xdut.xcore.wl0) v(xdut.xcore.wl2) v(xdut.xcore.wl5) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
 + v(xdut.xcore.xarr.xcol0.x) v(xdut.xcore.xarr.xcol1.x)
 
-* The step is bounded at 200 ps, which gave the same figures within 0.1% at
-* tt in half the time, because the long low half is quiet.
+* The step is bounded at 200 ps. Against 50 ps it moved the wake-up time by
+* 0.1% and the read power by 0.4% at tt, in half the time.
 tran 50p 1060n 0 200p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
