@@ -87,15 +87,12 @@ crossings: array seq layout
 	$(TCLSH) scripts/crossings.tcl
 
 # ---- tests and sign-off ----------------------------------------------------
-# Both configurations run even when the first fails, and either failing
-# fails the target.
 check: array-check seq seq-quick layout
 	$(TCLSH) tests/run.tcl
-	status=0; \
-	$(SIGNOFF) run signoff/column.toml || status=1; \
-	$(SIGNOFF) run signoff/agorom.toml || status=1; \
-	exit $$status
+	$(MAKE) --no-print-directory signoff
 
+# Both configurations run even when the first fails, and either failing
+# fails the target.
 signoff: array seq layout
 	status=0; \
 	$(SIGNOFF) run signoff/column.toml || status=1; \
