@@ -14,7 +14,7 @@ SIGNOFF  ?= signoff
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array array-check seq layout layout-png read seq-quick crossings check signoff clean
+.PHONY: all array array-check seq layout layout-png read seq-quick crossings model-params check signoff clean
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -85,6 +85,17 @@ read: array seq layout
 # ---- crossings, outside CI ---------------------------------------------------
 crossings: array seq layout
 	$(TCLSH) scripts/crossings.tcl
+
+# ---- model parameters, outside CI ------------------------------------------
+# The model bench writes the parameter file of each corner from its block
+# runs, and the committed copies in rtl/params/ are taken from here.
+MODEL_CORNERS = tt ss_cold ff_hot sf_cold fs_hot
+
+model-params: array seq layout
+	for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/agorom.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	    cp build/model/$$corner/spec/model/$$corner/agorom.params rtl/params/agorom_$$corner.params || exit 1; \
+	done
 
 # ---- tests and sign-off ----------------------------------------------------
 check: array-check seq seq-quick layout

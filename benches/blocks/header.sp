@@ -59,6 +59,9 @@ let ipgon = 1
 let ipeak = 1
 meas tran twake trig v(sleep) val=$&vh fall=1 targ v(vddr) val=$&v95 rise=1
 meas tran tpg trig v(sleep) val=$&vh fall=1 targ v(pg) val=$&vh rise=1
+let vpg = -1
+meas tran tpg_abs when v(pg)=$&vh rise=1
+meas tran vpg find v(vddr) at=tpg_abs
 meas tran ipgon avg i(Vpg) from=40n to=59n
 meas tran ipeak min i(Vhdr) from=20n to=50n
 
@@ -83,6 +86,7 @@ meas tran ovsleep max overlap from=170n to=220n
 let t_vddr95_ns = twake*1e9
 let vddr_min_read_pct = 100*vmin/supply[0]
 let t_pg_ns = tpg*1e9
+let vddr_pg_pct = 100*vpg/supply[0]
 let i_sleep_header_ua = -ihdr*1e6
 let i_sleep_pgood_ua = -ipg*1e6
 let i_sleep_ua = i_sleep_header_ua + i_sleep_pgood_ua
@@ -106,6 +110,9 @@ end
 if tpg < 0
   let failures = failures + 1
 end
+if vpg < 0
+  let failures = failures + 1
+end
 if ipgon = 1
   let failures = failures + 1
 end
@@ -125,7 +132,7 @@ if ovsleep < 0
   let failures = failures + 1
 end
 
-print t_vddr95_ns vddr_min_read_pct t_pg_ns i_sleep_ua
+print t_vddr95_ns vddr_min_read_pct t_pg_ns vddr_pg_pct i_sleep_ua
 print i_sleep_header_ua i_sleep_pgood_ua i_awake_pgood_ua i_inrush_peak_ma
 print t_vddr_off_ns i_overlap_wake_ua i_overlap_sleep_ua
 print failures

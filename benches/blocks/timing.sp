@@ -171,6 +171,8 @@ let gap_azb_kick_fall_ps  = (kick_fall - azb_fall)*1e12
 let gap_pre_kick_fall_ps  = (kick_fall - pre_rise)*1e12
 let t_clk_wlen_fall_ps    = (wlen_fall - clk_fall)*1e12
 let t_clk_kick_fall_ps    = (kick_fall - clk_fall)*1e12
+let t_clk_le_ps           = (le_rise - clk_rise)*1e12
+let t_clk_le_fall_ps      = (le_fall - clk_fall)*1e12
 
 * smallest ordered gap, LE against WLEN excluded
 let gap_min_ps = gap_az_kick_ps
@@ -212,7 +214,7 @@ let i_vddr_ua = -i_average*1e6
 print t_clk_az_ps t_clk_azb_ps t_clk_kick_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_wlen_wl_ps skew_az_azb_ps
 print gap_az_kick_ps gap_azb_kick_ps gap_az_pre_ps gap_azb_pre_ps gap_kick_wlen_ps gap_pre_wlen_ps gap_le_wlen_ps
 print gap_wlen_az_fall_ps gap_wlen_azb_fall_ps gap_wlen_pre_fall_ps gap_le_az_fall_ps gap_leb_az_fall_ps gap_le_pre_fall_ps
-print gap_az_kick_fall_ps gap_azb_kick_fall_ps gap_pre_kick_fall_ps t_clk_wlen_fall_ps t_clk_kick_fall_ps
+print gap_az_kick_fall_ps gap_azb_kick_fall_ps gap_pre_kick_fall_ps t_clk_wlen_fall_ps t_clk_kick_fall_ps t_clk_le_ps t_clk_le_fall_ps
 print gap_min_ps i_vddr_ua rden_low_ok meas_failures
 .endc
 

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# test_model.tcl  the real-number model on made-up parameters
+# ----------------------------------------------------------------------------
+
+# compiled afresh once for each test run
+file delete [file join $test::scratch model.vvp]
+
+proc model_run {params} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    set vvp [file join $test::scratch model.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_tb -o $vvp \
+            [file join $test::root benches model wake_tb.sv] \
+            [file join $test::root rtl agorom_model.sv] \
+            [file join $test::root rtl agorom_seq.sv] \
+            $kit/primitives.v $kit/sky130_fd_sc_hd.v
+    }
+    set here [pwd]
+    cd $test::root
+    set status [catch {exec vvp -n $vvp +agorom_params=$params +agorom_code=rom/code.hex} output]
+    cd $here
+    return [list $status $output]
+}
+
+proc params_with {changes} {
+    set handle [open [file join $test::root tests cases model known.params]]
+    set text [read $handle]
+    close $handle
+    foreach {name value} $changes {
+        regsub -line "^$name .*\$" $text "$name $value" text
+    }
+    set file [file join $test::scratch changed.params]
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    return $file
+}
+
+# The 1 after 0 comes with the kick: KICK 0.5, sense 0.1, latch 0.25 and
+# clamp 0.12 ns. A 0 waits for the word line at 1.0 ns, then the bitline
+# falls 0.15 / 0.5 = 0.3 V on 64 fF at 96 uA in 0.2 ns, then sense 0.5,
+# latch 0.2 and clamp 0.15 ns.
+lassign [model_run [file join $test::root tests cases model known.params]] status out
+test::equal "runs" $status 0
+test::equal "every word right" [test::figure $out word_errors] 0
+test::near "1 after 0" [test::figure $out access_01_ns] 0.97 0.002
+test::near "0 after 0" [test::figure $out access_00_ns] 2.05 0.002
+test::near "0 after 1" [test::figure $out access_10_ns] 2.05 0.002
+
+# half the cell current against the keeper doubles the bitline time
+lassign [model_run [params_with {i_cell 52e-6}]] status out
+test::near "half the cell current" [test::figure $out access_00_ns] 2.25 0.002
+
+# a keeper weaker than fifteen leaking cells loses every lone 1
+lassign [model_run [params_with {i_off 1e-6}]] status out
+test::equal "weak keeper reads wrong" [expr {[test::figure $out word_errors] > 0}] 1
+
+# a bitline that would have to fall below VSS never reads 0
+lassign [model_run [params_with {v_pre 0.25}]] status out
+test::equal "no 0 from a low pre-charge" [expr {[test::figure $out word_errors] > 0}] 1
+
+# a missing, an unknown and an unreadable parameter stop the model
+lassign [model_run [params_with {t_iso_dn {}}]] status out
+test::equal "unreadable line stops" [test::figure $out words] ""
+set file [params_with {}]
+set handle [open $file a]; puts $handle "t_extra 1.0"; close $handle
+lassign [model_run $file] status out
+test::equal "unknown name stops" [test::figure $out words] ""
+lassign [model_run [file join $test::scratch none.params]] status out
+test::equal "missing file stops" [test::figure $out words] ""

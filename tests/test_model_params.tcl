@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# test_model_params.tcl  model bench's figures, parameter file and access
+# ----------------------------------------------------------------------------
+source [file join $test::root benches model_params.tcl]
+
+# ---- figures from a log ----------------------------------------------------
+set log [file join $test::scratch model.log]
+set handle [open $log w]
+puts $handle "Circuit: test\nt_clk_wl_ps = 8.994600e+02\nnoise line\ncouple = 4.456e-01\ni_average = -6.6e-05 from= 5e-09 to= 4.5e-08"
+close $handle
+set figures [model_params::read_log $log 0 test.sp]
+test::near "value read" [dict get $figures t_clk_wl_ps] 899.46 0.001
+test::near "second value" [dict get $figures couple] 0.4456 1e-6
+test::equal "other lines skipped" [dict size $figures] 2
+
+# a failed run, an ngspice error, a missing log, an empty log and a garbled value
+test::equal "exit status fails" [catch {model_params::read_log $log 1 test.sp}] 1
+set handle [open $log w]; puts $handle "Error: unknown subckt\ncouple = 0.4"; close $handle
+test::equal "ngspice error fails" [catch {model_params::read_log $log 0 test.sp}] 1
+test::equal "missing log fails" [catch {model_params::read_log $log.none 0 test.sp}] 1
+set handle [open $log w]; puts $handle "nothing here"; close $handle
+test::equal "no figures fails" [catch {model_params::read_log $log 0 test.sp}] 1
+test::equal "garbled number fails" [catch {model_params::parse "couple = 0.4x"}] 1
+test::equal "missing figure fails" [catch {model_params::value {a 1} b test.sp}] 1
+test::equal "wrong check fails" [catch {model_params::check {reads_ok 0} reads_ok 1 test.sp}] 1
+
+# ---- parameter file --------------------------------------------------------
+# Units move from ps, uA and nA to ns and A, and the share from percent.
+set timing {t_clk_kick_ps 550 t_clk_wl_ps 900 t_clk_le_ps 525 t_clk_le_fall_ps 245}
+set header {t_vddr95_ns 3.25 t_vddr_off_ns 7.5 vddr_pg_pct 97.5}
+set iso    {q_rise_delay_ps 112 q_fall_delay_ps 147 sleep_to_q_ps 94}
+set column {bl_wl00 1.2 step00_mv 146 couple 0.45 t_sense_up3_ps 118
+            t_sense_dn00_ps 516 t_latch_up_ps 238 t_latch_dn_ps 200 bl_weak_slope 4e8}
+set cell   {i_cell_ua 168 i_keep_ua 2.7 i_off_na 0.002 i_weak_ua 28 i_keep_weak_ua 2}
+set file [file join $test::scratch agorom.params]
+model_params::write $file tt 1.8 $timing $header $iso $column $cell
+set handle [open $file]; set text [read $handle]; close $handle
+set values [dict create]
+foreach line [split $text "\n"] {
+    if {[regexp {^(\w+)\s+(\S+)\s+#} $line -> name value]} { dict set values $name $value }
+}
+test::equal "22 parameters" [dict size $values] 22
+test::near "ps to ns" [dict get $values t_clk_wl] 0.9 1e-9
+test::near "mV to V" [dict get $values step_v] 0.146 1e-9
+test::near "uA to A" [dict get $values i_cell] 168e-6 1e-12
+test::near "nA to A" [dict get $values i_off] 2e-12 1e-16
+test::near "percent to share" [dict get $values pg_ratio] 0.975 1e-9
+test::near "bitline load, 26 uA at 0.4 V/ns" [dict get $values c_bl] 65e-15 1e-18
+test::equal "source named" [regexp -line {^couple .*# column.sp couple$} $text] 1
+test::equal "missing figure fails" [catch {model_params::write $file tt 1.8 {} $header $iso $column $cell}] 1
+dict set column couple -0.45
+test::equal "negative value fails" [catch {model_params::write $file tt 1.8 $timing $header $iso $column $cell}] 1
+
+# ---- model access ----------------------------------------------------------
+# Half the 10-90% time is added to each read, the rise time to a rising read.
+set model {access_00_ns 1.9 access_01_ns 1.0 access_10_ns 1.8}
+test::near "0 after 0 worst" [model_params::model_access $model 0.2 0.1] 1.95 1e-9
+set model {access_00_ns 1.0 access_01_ns 1.9 access_10_ns 1.8}
+test::near "1 after 0 worst, rise time" [model_params::model_access $model 0.2 0.1] 2.0 1e-9
+set model {access_00_ns 1.0 access_01_ns 1.1 access_10_ns 1.9}
+test::near "0 after 1 worst, last" [model_params::model_access $model 0.2 0.1] 1.95 1e-9
+set model {access_00_ns 1.0 access_01_ns -1 access_10_ns 1.9}
+test::equal "missing read fails" [catch {model_params::model_access $model 0.2 0.1}] 1
