@@ -86,6 +86,21 @@ read: array seq layout
 crossings: array seq layout
 	$(TCLSH) scripts/crossings.tcl
 
+# ---- sequencer reset test and Liberty leakage ------------------------------
+.PHONY: seqreset leakage
+
+# Left empty, the reset test maps the RTL again in its own run folder.
+SEQRESET_NETLIST ?=
+LEAKAGE_NETLIST  ?= $(SEQ_NETLIST)
+LEAKAGE_LIBERTY  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+seqreset:
+	$(TCLSH) benches/seqreset.tcl $(if $(SEQRESET_NETLIST),-netlist $(SEQRESET_NETLIST))
+
+# outside CI
+leakage: $(LEAKAGE_NETLIST)
+	$(TCLSH) scripts/liberty_leakage.tcl $(LEAKAGE_NETLIST) $(LEAKAGE_LIBERTY)
+
 # ---- tests and sign-off ----------------------------------------------------
 check: array-check seq seq-quick layout
 	$(TCLSH) tests/run.tcl

@@ -123,6 +123,8 @@ Other targets are listed below.
 | `make array`       | types out the ROM columns from `rom/code.hex` (`scripts/gen_array.tcl`)  |
 | `make seq`         | synthesises the sequencer and writes its SPICE netlist under `build/`    |
 | `make seq-quick`   | Icarus check of the sequencer RTL and of its mapped netlist              |
+| `make seqreset`    | Icarus reset test of the sequencer RTL and netlist (the `seqreset` bench) |
+| `make leakage`     | Liberty leakage of the sequencer's cells at ff_100C_1v95, outside CI     |
 | `make layout`      | draws column 0 in Magic into `build/layout/`                             |
 | `make layout-png`  | writes the picture `doc/agorom_col0.png` with KLayout's Python module    |
 | `make read`        | the wake bench at tt and the list of the words read                      |

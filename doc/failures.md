@@ -89,3 +89,17 @@ These cost drawing time and are recorded so that the next column does not meet t
 - Magic's capm.11 keeps a capacitor 1.34 um from unrelated metal3, which sets the 1.14 um gap
   between bottom plates of different nets. Cg units on one joined plate pass at 0.84 um.
 - Magic wants 0.235 um from a poly contact to P diffusion, more than the 0.19 um to N diffusion.
+
+## 11 Traps met in the reset test
+
+These were met while writing the sequencer's Icarus reset test (`benches/seqreset.tcl`).
+
+- Icarus 13.0 aborted while compiling ("failed assertion lv.len() == rv.len()" in eval_tree.cc) on
+  a `case` over a string parameter whose labels differ in length. The clock mode of each case is
+  now a bit and a logic parameter.
+- A kit flop primitive given an initial value at time zero came out X, because its table has no
+  row that keeps the state while the clock and reset pins resolve from X. For the 0 and 1 starts
+  each flop is loaded through its own pins once the inputs have settled.
+- Releasing those pins 0.2 ns after the loading edge turned the 1 start into X. A read flop's
+  reset pin went back to reset_n while the reset synchroniser was still inside its 1 ns unit
+  delay. The pins are released 1.5 ns after the edge.
