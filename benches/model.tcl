@@ -61,15 +61,21 @@ proc run_deck {name deck {params {}}} {
     return [model_params::read_log [file join $folder run.log] $status $deck]
 }
 
-set timing [run_deck timing benches/blocks/timing.sp]
-set header [run_deck header benches/blocks/header.sp]
-set iso    [run_deck iso    benches/blocks/iso.sp]
-set column [run_deck column benches/model/column.sp]
-set cell   [run_deck cell   benches/model/cell.sp [list vbl [dict get $column bl_mid00] vblw [dict get $column bl_weak_mid]]]
+set timing  [run_deck timing  benches/blocks/timing.sp]
+set decoder [run_deck decoder benches/blocks/decoder.sp]
+set header  [run_deck header  benches/blocks/header.sp]
+set iso     [run_deck iso     benches/blocks/iso.sp]
+set seq     [run_deck seq     benches/blocks/seq.sp]
+set column  [run_deck column  benches/model/column.sp]
+set cell    [run_deck cell    benches/model/cell.sp [list vbl [dict get $column bl_mid00] vblw [dict get $column bl_weak_mid]]]
 
-model_params::check $timing meas_failures 0 timing.sp
-model_params::check $header failures 0 header.sp
-model_params::check $iso    failures 0 iso.sp
+model_params::check $timing  meas_failures 0 timing.sp
+model_params::check $decoder meas_failures 0 decoder.sp
+model_params::check $decoder wl_errors 0 decoder.sp
+model_params::check $header  failures 0 header.sp
+model_params::check $iso     failures 0 iso.sp
+model_params::check $seq     failed_measurements 0 seq.sp
+model_params::check $seq     seq_errors 0 seq.sp
 model_params::check $column reads_ok 1 column.sp
 model_params::check $column weak_before_trip 1 column.sp
 
@@ -77,7 +83,7 @@ model_params::check $column weak_before_trip 1 column.sp
 # Parameter file
 # ----------------------------------------------------------------------------
 set params [file join $rundir agorom.params]
-model_params::write $params $corner $env(SIGNOFF_VDD) $timing $header $iso $column $cell
+model_params::write $params $corner $env(SIGNOFF_VDD) $timing $decoder $header $iso $seq $column $cell
 
 # ----------------------------------------------------------------------------
 # Extracted column, access time at this corner
@@ -110,7 +116,7 @@ puts $handle $output
 close $handle
 if {$status} { fail "vvp failed (see [file join $rundir model.log])" }
 
-set model [model_params::figures $output {words word_errors wake_ns access_00_ns access_01_ns access_10_ns ready}]
+set model [model_params::figures $output {words word_errors wake_ns access_00_ns access_01_ns access_10_ns ready i_pd_ua p_read_mw}]
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -127,4 +133,6 @@ puts [format "model_access_ns = %.4f" $access]
 puts [format "access_err_pct = %.3f" $error]
 puts [format "model_wake_ns = %.3f" [dict get $model wake_ns]]
 puts [format "model_word_errors = %d" [dict get $model word_errors]]
+puts [format "model_i_pd_ua = %.4f" [dict get $model i_pd_ua]]
+puts [format "model_p_read_mw = %.4f" [dict get $model p_read_mw]]
 if {[dict get $model word_errors] != 0} { fail "the model read [dict get $model word_errors] words wrong" }

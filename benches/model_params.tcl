@@ -52,7 +52,7 @@ proc model_params::figures {text names} {
 # ---- parameter file --------------------------------------------------------
 # Each line is a name, its value in V, A or ns, and the run and measure that
 # it came from.
-proc model_params::write {path corner vdd timing header iso column cell} {
+proc model_params::write {path corner vdd timing decoder header iso seq column cell} {
     set rows [list \
         vdd           $vdd                                            "the corner's supply" \
         t_vddr95      [model_params::value $header t_vddr95_ns header.sp]             "header.sp t_vddr95_ns" \
@@ -76,6 +76,14 @@ proc model_params::write {path corner vdd timing header iso column cell} {
         t_iso_up      [expr {[model_params::value $iso q_rise_delay_ps iso.sp] * 1e-3}] "iso.sp q_rise_delay_ps" \
         t_iso_dn      [expr {[model_params::value $iso q_fall_delay_ps iso.sp] * 1e-3}] "iso.sp q_fall_delay_ps" \
         t_sleep_q     [expr {[model_params::value $iso sleep_to_q_ps iso.sp] * 1e-3}]  "iso.sp sleep_to_q_ps" \
+        i_pd_rail     [expr {[model_params::value $header i_sleep_ua header.sp] * 1e-6}] "header.sp i_sleep_ua" \
+        i_pd_clamp    [expr {[model_params::value $iso i_sleep_ql0_ua iso.sp] * 1e-6}] "iso.sp i_sleep_ql0_ua" \
+        i_pd_seq      [expr {[model_params::value $seq i_pd_ua seq.sp] * 1e-6}]      "seq.sp i_pd_ua" \
+        i_awake       [expr {[model_params::value $header i_awake_pgood_ua header.sp] * 1e-6}] "header.sp i_awake_pgood_ua" \
+        i_read_timing [expr {[model_params::value $timing i_vddr_ua timing.sp] * 1e-6}] "timing.sp i_vddr_ua" \
+        i_read_decoder [expr {[model_params::value $decoder i_vddr_ua decoder.sp] * 1e-6}] "decoder.sp i_vddr_ua" \
+        i_read_column [expr {[model_params::value $column i_column_ua column.sp] * 1e-6}] "column.sp i_column_ua" \
+        i_read_seq    [expr {[model_params::value $seq p_read_uw seq.sp] * 1e-6 / $vdd}] "seq.sp p_read_uw / vdd" \
     ]
 
     set handle [open $path w]
@@ -84,7 +92,7 @@ proc model_params::write {path corner vdd timing header iso column cell} {
     puts $handle "# at this corner, column 0 as extracted. Times in ns, levels in V, currents in A."
     foreach {name value source} $rows {
         if {$value <= 0} { close $handle; error "parameter $name is $value, from $source" }
-        puts $handle [format "%-14s %-14.6g # %s" $name $value $source]
+        puts $handle [format "%-15s %-14.6g # %s" $name $value $source]
     }
     close $handle
 }

@@ -57,6 +57,16 @@ module agorom #(
     real t_iso_dn;         // QL to Q falling, ns
     real t_sleep_q;        // SLEEP rise to Q low, ns
 
+    // supply current from VDD, benches/blocks/*.sp and column.sp
+    real i_pd_rail;        // header and detector in power-down, A
+    real i_pd_clamp;       // one output clamp in power-down, A
+    real i_pd_seq;         // sequencer in power-down, CLK running, A
+    real i_awake;          // detector with the rail up, A
+    real i_read_timing;    // timing block, reads at 50 MHz, A
+    real i_read_decoder;   // decoder, reads at 50 MHz, A
+    real i_read_column;    // one column, reads at 50 MHz, A
+    real i_read_seq;       // sequencer while reading, A
+
     // A read is modelled only with the rail at the bound that the wake bench
     // checks at the first AZ fall. Below it Q is unknown.
     localparam real RAIL_FOR_READ = 0.95;
@@ -90,32 +100,40 @@ module agorom #(
             fields = $sscanf(line, "%s %f", name, value);
             if (fields != 2) $fatal(1, "agorom: unreadable line in %s: %s", path, line);
             found++;
-            if      (name == "vdd"          ) vdd           = value;
-            else if (name == "t_vddr95"     ) t_vddr95      = value;
-            else if (name == "t_vddr_off"   ) t_vddr_off    = value;
-            else if (name == "pg_ratio"     ) pg_ratio      = value;
-            else if (name == "t_clk_kick"   ) t_clk_kick    = value;
-            else if (name == "t_clk_wl"     ) t_clk_wl      = value;
-            else if (name == "t_clk_le"     ) t_clk_le      = value;
-            else if (name == "t_clk_le_fall") t_clk_le_fall = value;
-            else if (name == "v_pre"        ) v_pre         = value;
-            else if (name == "step_v"       ) step_v        = value;
-            else if (name == "couple"       ) couple        = value;
-            else if (name == "t_sense_up"   ) t_sense_up    = value;
-            else if (name == "t_sense_dn"   ) t_sense_dn    = value;
-            else if (name == "t_latch_up"   ) t_latch_up    = value;
-            else if (name == "t_latch_dn"   ) t_latch_dn    = value;
-            else if (name == "i_cell"       ) i_cell        = value;
-            else if (name == "i_keep"       ) i_keep        = value;
-            else if (name == "i_off"        ) i_off         = value;
-            else if (name == "c_bl"         ) c_bl          = value;
-            else if (name == "t_iso_up"     ) t_iso_up      = value;
-            else if (name == "t_iso_dn"     ) t_iso_dn      = value;
-            else if (name == "t_sleep_q"    ) t_sleep_q     = value;
+            if      (name == "vdd"           ) vdd            = value;
+            else if (name == "t_vddr95"      ) t_vddr95       = value;
+            else if (name == "t_vddr_off"    ) t_vddr_off     = value;
+            else if (name == "pg_ratio"      ) pg_ratio       = value;
+            else if (name == "t_clk_kick"    ) t_clk_kick     = value;
+            else if (name == "t_clk_wl"      ) t_clk_wl       = value;
+            else if (name == "t_clk_le"      ) t_clk_le       = value;
+            else if (name == "t_clk_le_fall" ) t_clk_le_fall  = value;
+            else if (name == "v_pre"         ) v_pre          = value;
+            else if (name == "step_v"        ) step_v         = value;
+            else if (name == "couple"        ) couple         = value;
+            else if (name == "t_sense_up"    ) t_sense_up     = value;
+            else if (name == "t_sense_dn"    ) t_sense_dn     = value;
+            else if (name == "t_latch_up"    ) t_latch_up     = value;
+            else if (name == "t_latch_dn"    ) t_latch_dn     = value;
+            else if (name == "i_cell"        ) i_cell         = value;
+            else if (name == "i_keep"        ) i_keep         = value;
+            else if (name == "i_off"         ) i_off          = value;
+            else if (name == "c_bl"          ) c_bl           = value;
+            else if (name == "t_iso_up"      ) t_iso_up       = value;
+            else if (name == "t_iso_dn"      ) t_iso_dn       = value;
+            else if (name == "t_sleep_q"     ) t_sleep_q      = value;
+            else if (name == "i_pd_rail"     ) i_pd_rail      = value;
+            else if (name == "i_pd_clamp"    ) i_pd_clamp     = value;
+            else if (name == "i_pd_seq"      ) i_pd_seq       = value;
+            else if (name == "i_awake"       ) i_awake        = value;
+            else if (name == "i_read_timing" ) i_read_timing  = value;
+            else if (name == "i_read_decoder") i_read_decoder = value;
+            else if (name == "i_read_column" ) i_read_column  = value;
+            else if (name == "i_read_seq"    ) i_read_seq     = value;
             else $fatal(1, "agorom: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (found != 22) $fatal(1, "agorom: %0d parameters in %s, 22 expected", found, path);
+        if (found != 30) $fatal(1, "agorom: %0d parameters in %s, 30 expected", found, path);
     endtask
 
     task automatic read_code;
@@ -172,6 +190,19 @@ module agorom #(
     initial PG = 1'b0;
 
     wire powered = (VDD !== 1'b0) && (VSS !== 1'b1);
+
+    // ------------------------------------------------------------------------
+    // Supply current
+    // ------------------------------------------------------------------------
+    // VDD current in each state, for power estimates. The charging of the
+    // rail at a wake is not modelled.
+    real i_vdd = 0.0;
+
+    always @(SLEEP or RDEN or ready_to_run)
+        if (!ready_to_run)         i_vdd = 0.0;
+        else if (SLEEP !== 1'b0)   i_vdd = i_pd_rail + 16 * i_pd_clamp + i_pd_seq;
+        else if (RDEN === 1'b1)    i_vdd = i_awake + i_read_timing + i_read_decoder + 16 * i_read_column + i_read_seq;
+        else                       i_vdd = i_awake + i_pd_seq;
 
     // ------------------------------------------------------------------------
     // Read of one row

@@ -47,6 +47,10 @@ test::near "1 after 0" [test::figure $out access_01_ns] 0.97 0.002
 test::near "0 after 0" [test::figure $out access_00_ns] 2.05 0.002
 test::near "0 after 1" [test::figure $out access_10_ns] 2.05 0.002
 
+# 1 + 16 x 0.1 + 2 nA asleep, and 1 + 60 + 10 + 16 x 5 + 9 uA at 1.8 V reading
+test::near "power-down current" [test::figure $out i_pd_ua] 0.0046 1e-6
+test::near "read power" [test::figure $out p_read_mw] 0.2880 1e-5
+
 # half the cell current against the keeper doubles the bitline time
 lassign [model_run [params_with {i_cell 52e-6}]] status out
 test::near "half the cell current" [test::figure $out access_00_ns] 2.25 0.002

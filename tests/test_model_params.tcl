@@ -32,14 +32,22 @@ set iso    {q_rise_delay_ps 112 q_fall_delay_ps 147 sleep_to_q_ps 94}
 set column {bl_wl00 1.2 step00_mv 146 couple 0.45 t_sense_up3_ps 118
             t_sense_dn00_ps 516 t_latch_up_ps 238 t_latch_dn_ps 200 bl_weak_slope 4e8}
 set cell   {i_cell_ua 168 i_keep_ua 2.7 i_off_na 0.002 i_weak_ua 28 i_keep_weak_ua 2}
+set decoder {i_vddr_ua 12}
+set seq    {i_pd_ua 0.002 p_read_uw 18}
+dict set timing i_vddr_ua 67
+dict set header i_sleep_ua 0.001
+dict set header i_awake_pgood_ua 0.5
+dict set iso i_sleep_ql0_ua 0.0002
+dict set column i_column_ua 5
 set file [file join $test::scratch agorom.params]
-model_params::write $file tt 1.8 $timing $header $iso $column $cell
+model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell
 set handle [open $file]; set text [read $handle]; close $handle
 set values [dict create]
 foreach line [split $text "\n"] {
     if {[regexp {^(\w+)\s+(\S+)\s+#} $line -> name value]} { dict set values $name $value }
 }
-test::equal "22 parameters" [dict size $values] 22
+test::equal "30 parameters" [dict size $values] 30
+test::near "power to current" [dict get $values i_read_seq] 10e-6 1e-12
 test::near "ps to ns" [dict get $values t_clk_wl] 0.9 1e-9
 test::near "mV to V" [dict get $values step_v] 0.146 1e-9
 test::near "uA to A" [dict get $values i_cell] 168e-6 1e-12
@@ -47,9 +55,9 @@ test::near "nA to A" [dict get $values i_off] 2e-12 1e-16
 test::near "percent to share" [dict get $values pg_ratio] 0.975 1e-9
 test::near "bitline load, 26 uA at 0.4 V/ns" [dict get $values c_bl] 65e-15 1e-18
 test::equal "source named" [regexp -line {^couple .*# column.sp couple$} $text] 1
-test::equal "missing figure fails" [catch {model_params::write $file tt 1.8 {} $header $iso $column $cell}] 1
+test::equal "missing figure fails" [catch {model_params::write $file tt 1.8 {} $decoder $header $iso $seq $column $cell}] 1
 dict set column couple -0.45
-test::equal "negative value fails" [catch {model_params::write $file tt 1.8 $timing $header $iso $column $cell}] 1
+test::equal "negative value fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
 
 # ---- model access ----------------------------------------------------------
 # Half the 10-90% time is added to each read, the rise time to a rising read.

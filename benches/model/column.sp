@@ -39,7 +39,7 @@ XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vddr) v(kick) v(wl4) v(wl5) v(xcol.x) v(xcol.bl) v(xcol.d) v(ql)
+save v(vddr) v(kick) v(wl4) v(wl5) v(xcol.x) v(xcol.bl) v(xcol.d) v(ql) i(vddr)
 tran 5p 122n
 meas tran supply find v(vddr) at=1n
 let half = supply / 2
@@ -83,6 +83,9 @@ meas tran t_cross_weak when v(xcol.x)=trip fall=1 td=110.85n
 * 1 after 0, D and QL rising
 meas tran t_ql_up3 when v(ql)=$&half rise=1 td=90n
 
+* supply current over the four reads, 1, 0, 0, 1
+meas tran i_reads avg i(vddr) from=30n to=110n
+
 * words at each CLK fall
 meas tran q_1 find v(ql) at=39.8n
 meas tran q_2 find v(ql) at=59.8n
@@ -107,6 +110,7 @@ let t_sense_dn_ps = 1e12 * (t_d_dn10 - t_cross10)
 let t_sense_dn00_ps = 1e12 * (t_d_dn00 - t_cross00)
 let t_latch_dn_ps = 1e12 * (t_ql_dn10 - t_d_dn10)
 let t_latch_up_ps = 1e12 * (t_ql_up3 - t_d_up3)
+let i_column_ua = -1e6 * i_reads
 let bl_weak_mid = bl_weak0 - 0.125
 let bl_weak_slope = 0.15 / (t_weak_b - t_weak_a)
 let weak_before_trip = t_cross_weak gt t_weak_b
@@ -114,6 +118,6 @@ print reads_ok trip_pct step_mv step0_mv precharge_pct bl_swing_mv
 print bl_wl00 bl_swing00_mv bl_mid00 step00_mv couple
 print t_sense_up_ps t_sense_up3_ps t_develop_ps t_develop00_ps
 print t_sense_dn_ps t_sense_dn00_ps t_latch_dn_ps t_latch_up_ps
-print bl_weak_mid bl_weak_slope weak_before_trip
+print bl_weak_mid bl_weak_slope weak_before_trip i_column_ua
 .endc
 .end

@@ -58,6 +58,10 @@ module wake_tb;
     int   previous = -1;
     real  access [0:3];        // 00, 01, 10, 11 on bit 0, -1 if not seen
     real  wake = -1.0;
+    real  i_pd = -1.0, i_read = -1.0;
+
+    // supply current in power-down and while reading
+    initial #50 i_pd = dut.i_vdd;
     string path;
 
     initial begin
@@ -81,6 +85,7 @@ module wake_tb;
         end
 
         if (words == 1) wake = word_settled - PD_FALL;
+        if (words == 8) i_read = dut.i_vdd;
 
         // Each read is timed from CLK rise to the last change of Q0, or
         // not at all when Q0 did not move in that read.
@@ -111,6 +116,8 @@ module wake_tb;
         $display("access_01_ns = %.4f", access[1]);
         $display("access_10_ns = %.4f", access[2]);
         $display("ready = %0d", READY === 1'b1);
+        $display("i_pd_ua = %.6f", i_pd * 1e6);
+        $display("p_read_mw = %.6f", i_read * dut.vdd * 1e3);
         $finish;
     end
 
