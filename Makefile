@@ -14,7 +14,8 @@ SIGNOFF  ?= signoff
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array array-check seq layout layout-png read seq-quick crossings check signoff clean
+.PHONY: all array array-check seq layout layout-png read seq-quick crossings check signoff clean \
+        plots plot-tools power-code
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -101,3 +102,29 @@ signoff: array seq layout
 
 clean:
 	rm -rf build
+
+# ---- datasheet plots and code power, outside CI ----------------------------
+PLOTS      = build/plots
+PLOT_WAKE  = $(PLOTS)/wake/spec/wake_plot
+PLOT_READ  = $(PLOTS)/read/spec/access_plot
+
+plots: array seq layout plot-tools
+	$(SIGNOFF) sim benches/plots/plots.toml wake_plot --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/wake
+	$(SIGNOFF) sim benches/plots/plots.toml access_plot --corner ss_cold -j 1 --out $(PLOTS)/read
+	$(TCLSH) scripts/plots.tcl wake doc/wake_tt.png $(PLOT_WAKE)/tt
+	$(TCLSH) scripts/plots.tcl read doc/read_ss_cold.png $(PLOT_READ)/ss_cold
+	$(TCLSH) scripts/plots.tcl inrush doc/inrush.png $(PLOT_WAKE)/ss_cold $(PLOT_WAKE)/ff_hot
+
+# gnuplot-nox comes from Debian when it is missing and this runs as root
+plot-tools:
+	@command -v gnuplot >/dev/null 2>&1 || [ "$$(id -u)" != 0 ] || ! command -v apt-get >/dev/null 2>&1 \
+	    || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox \
+	    || { DEBIAN_FRONTEND=noninteractive apt-get update -qq \
+	         && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; } \
+	    || true
+	@command -v gnuplot >/dev/null 2>&1 \
+	    || { echo "plots: gnuplot is not installed and could not be installed (Debian package gnuplot-nox)" >&2; exit 1; }
+
+# the wake bench at tt, for the test code and for an all-programmed code
+power-code: array seq layout
+	$(TCLSH) scripts/power_code.tcl tests/cases/code/all_programmed.hex

@@ -104,6 +104,13 @@ let vddr_az_pct = 100 * vddr_az / supply
 let az_residual_mv = 1e3 * (x_az - trip0)
 print vddr_az_pct az_residual_mv
 
+* Inrush, peak current drawn from VDD from PD fall to the first AZ fall.
+* i(vdd) is negative while the source delivers current.
+meas tran t_pd when v(pd)=$&half fall=1
+meas tran i_vdd_low min i(vdd) from=$&t_pd to=$&t_az
+let inrush_ma = -1e3 * i_vdd_low
+print inrush_ma
+
 * Decision margins, X when the word line rises minus the settled trip.
 * Column 1 reads 1 first and 1 after two 1s (rows 0 and 2), and column 0
 * reads its lone 1 after five 0s (row 5). The read after the long low half

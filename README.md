@@ -128,6 +128,8 @@ Other targets are listed below.
 | `make read`        | the wake bench at tt and the list of the words read                      |
 | `make check`       | the sequencer's quick check, the own tests and `signoff run` on both configurations |
 | `make signoff`     | `signoff run` on `signoff/column.toml` and `signoff/agorom.toml`         |
+| `make plots`       | the datasheet plots `doc/wake_tt.png`, `doc/read_ss_cold.png` and `doc/inrush.png` from runs of `benches/plots/`, outside CI (installs Debian's gnuplot-nox when gnuplot is missing) |
+| `make power-code`  | the wake bench at tt for the test code and for every cell programmed, in a copy under `build/power-code/`, with both read powers, outside CI |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/agorom.toml BENCH --corner ss_cold`, or, for the block benches under

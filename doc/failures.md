@@ -89,3 +89,24 @@ These cost drawing time and are recorded so that the next column does not meet t
 - Magic's capm.11 keeps a capacitor 1.34 um from unrelated metal3, which sets the 1.14 um gap
   between bottom plates of different nets. Cg units on one joined plate pass at 0.84 um.
 - Magic wants 0.235 um from a poly contact to P diffusion, more than the 0.19 um to N diffusion.
+
+## 11 Plot bench without a figure
+
+The first read-cycle deck for the plots only wrote its table, and `signoff sim` answered
+"no line 'name = number' was printed" for it. The deck now prints the height of the provisional 1 on
+Q0 in the 0-read after a 0-read (`q0_pulse_v`), which the plot shows anyway.
+
+## 12 Corner names set as subscripts
+
+gnuplot's enhanced text mode set the "cold" of ss_cold as a subscript in the plot titles. The plot
+script turns enhanced text off.
+
+## 13 Runs left behind by the code-power script
+
+The first cut of `scripts/power_code.tcl` opened the `signoff sim` pipe with its output redirected
+to a file. Tcl refuses to read such a pipe only after it has started the command, so the run went on
+without its parent. The next attempt was refused with "another run is using
+build/power-code/test_code" and stopped at once, leaving its second run behind too. Both runs were
+stopped by their process ids. The script now reads the output through the pipe and writes the log
+itself, and it collects every run before it reads any figure, so that a failed run leaves no other
+one behind.
