@@ -103,3 +103,44 @@ These were met while writing the sequencer's Icarus reset test (`benches/seqrese
 - Releasing those pins 0.2 ns after the loading edge turned the 1 start into X. A read flop's
   reset pin went back to reset_n while the reset synchroniser was still inside its 1 ns unit
   delay. The pins are released 1.5 ns after the edge.
+
+## 12 Plot bench without a figure
+
+The first read-cycle deck for the plots only wrote its table, and `signoff sim` answered
+"no line 'name = number' was printed" for it. The deck now prints the height of the provisional 1 on
+Q0 in the 0-read after a 0-read (`q0_pulse_v`), which the plot shows anyway.
+
+## 13 Corner names set as subscripts
+
+gnuplot's enhanced text mode set the "cold" of ss_cold as a subscript in the plot titles. The plot
+script turns enhanced text off.
+
+## 14 Runs left behind by the code-power script
+
+The first cut of `scripts/power_code.tcl` opened the `signoff sim` pipe with its output redirected
+to a file. Tcl refuses to read such a pipe only after it has started the command, so the run went on
+without its parent. The next attempt was refused with "another run is using
+build/power-code/test_code" and stopped at once, leaving its second run behind too. Both runs were
+stopped by their process ids. The script now reads the output through the pipe and writes the log
+itself, and it collects every run before it reads any figure, so that a failed run leaves no other
+one behind.
+
+## 15 Icarus traps met in the model
+
+- `$isunknown` on a concatenation of wires returned 1 in Icarus 13.0 while every bit read 0 or 1, so
+  the sequencer bench reported unknown outputs that were not there. The model and its benches test
+  for X with a reduction XOR (`^bus === 1'bx`).
+- Icarus has no associative arrays and `automatic` variables in an always block are refused, so the
+  parameter file is read through a chain of name comparisons and the loop variables are module
+  variables.
+- The sequencer's flops reset on PD's rising edge. A testbench that starts with PD at 1 from time
+  zero gives no edge, and every output stays unknown. The model's benches raise PD from unknown
+  just after time zero, and the datasheet says so.
+
+## 16 Model bitline load taken from its own answer
+
+The first model took the bitline load from the 0-read's own develop time, so its develop time
+was the column run's by construction and did not move with the cell's current. The load is now
+measured apart, from the slope that a cell with its word line at 55% of VDDR gives and that cell's
+current in a DC run. At 40% of VDDR the cell was weaker than the keeper and the bitline did not
+fall, so the level was raised to 55%.
