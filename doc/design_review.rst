@@ -145,14 +145,15 @@ circuit's waveforms.
        integrator who adds up the Liberty sees a power-down current 40 times the transistor figure.
      - minor
      - The datasheet gives both figures and says which is which.
-     - The datasheet, not written yet (listed in ``signoff/pending``).
+     - The datasheet's power-down section, with the transistor figure of the pdcur bench and the
+       Liberty sum of ``make leakage`` over the routed sequencer.
    * - 17
      - Read power depends on the code, 0.361 mW with every cell programmed against 0.296 mW for
        the test code at tt.
      - minor
      - The datasheet gives both.
-     - A make target outside CI with an all-programmed code, not written yet (listed with the
-       datasheet in ``signoff/pending``).
+     - ``make power-code``, outside CI, runs the wake bench at tt for the test code and for an
+       all-programmed code. The datasheet's read power section records both.
    * - 18
      - A 1 after a 0 was decided on 57 mV against a 157 mV step at ss_cold, and on 7 mV with VDDR at
        95%, because X had not settled at trip when AZ fell.
@@ -167,10 +168,13 @@ circuit's waveforms.
        provisional 1 on D.
      - minor
      - The datasheet states that Q is valid from the access time until the next CLK rise.
-     - The datasheet, not written yet.
+     - The datasheet's timing section and ``doc/read_ss_cold.png``, from ``make plots``, which shows
+       the pulse. The model shows it too.
    * - 20
      - Q shows the latches' power-up state between wake and the first read, and pulses to 42% of
        VDD when SLEEP falls at ff_hot.
      - minor
-     - The datasheet states that Q is undefined while QV is low and gives the wake's inrush.
-     - The datasheet, not written yet.
+     - The datasheet states that Q is undefined while QV is low and gives the wake's inrush. The
+       clamp's comment now gives the measured pulse.
+     - The wake bench prints ``inrush_ma`` at every corner, recorded in the datasheet's supply
+       section. The model drives Q unknown from the wake to the first read.

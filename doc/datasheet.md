@@ -1,0 +1,293 @@
+# agorom 16 x 16 trim ROM, SKY130
+
+agorom is a 16-word by 16-bit mask-programmed ROM hard macro on SKY130, read by an optical-link
+transceiver at every wake-up to restore its trim codes. Every bit has its own single-ended bitline,
+coupled through a MIM capacitor to an inverter that is auto-zeroed at its own trip point while CLK
+is low. When CLK rises, a kick capacitor lifts the inverter's input by a set step above trip, so an
+unprogrammed cell reads 1 with a known margin and a long-channel keeper then holds it, while a
+programmed cell pulls the bitline down past the step and reads 0. Nothing is trimmed, and the first
+read after power-down is as good as any other. A sequencer wakes the macro from power-down, reads
+rows 0 to 15 once and raises READY.
+
+Every figure below names the run that made it and says whether column 0 was the extracted layout,
+whether the rest was simulated from its schematic, or whether the figure comes from the model.
+"Sign-off run" means the run of `signoff run signoff/agorom.toml` in `make check`, whose figures are
+kept in `build/signoff/agorom/report.json`.
+
+## 1 Design
+
+VDD is always on. VDDR is switched by a PMOS header and feeds the timing generator, the decoder and
+the sixteen columns. The sequencer, its clock gate, the power-good detector, the header's driver and
+the output clamps run from VDD.
+
+```
+  PD ──────────────┬──────────────────────► QV, READY gate (VDD) ──► QV, READY
+  CLK ─┬─► clock gate (PD, VDD) ─► agorom_seq (VDD) ──SLEEP──► agorom_header ──► VDDR
+       │                          ▲ PG     │ RDEN, A[3:0] ──► A[3:0]               │
+       │                          └─ agorom_pgood (VDD, senses VDDR)              ▼
+       ├──────────────────────────────────► agorom_timing ──► AZ AZB KICK PRE WLEN LE LEB FOOT
+       │                           A[3:0] ► agorom_decoder ──► WL[15:0]
+       │            16 x agorom_colN (16 cells on BL, agorom_sense, agorom_latch)
+       │                                          │ QL[15:0] (VDDR)
+       │                   16 x agorom_iso (VDD, 0 while SLEEP) ──► Q[15:0]
+```
+
+The blocks are listed below. Each is one SPICE subcircuit under `spice/`, and the sequencer is
+SystemVerilog placed and routed by the kit's stock flow.
+
+| Block          | Contents                                                                        |
+|----------------|---------------------------------------------------------------------------------|
+| agorom_cell_p  | programmed cell, nfet_01v8 0.42/0.15 um with its drain contact, reads 0         |
+| agorom_cell_u  | unprogrammed cell, the same device without the contact, reads 1                 |
+| agorom_sense   | pre-charge NMOS, Cc 76 fF, Ck one unit, Cg eight units, inverter, footer, auto-zero gate, keeper, NOR |
+| agorom_latch   | latch, transparent while LE is high                                             |
+| agorom_timing  | CLK buffer and phase generator, interlocked by logic                            |
+| agorom_decoder | two 2-to-4 predecoders, NAND3 with WLEN and inverter word-line drivers          |
+| agorom_header  | 600 um PMOS header and its driver, VDDR clamp, 12 pF decap                      |
+| agorom_pgood   | skewed inverter on VDD that senses VDDR                                         |
+| agorom_iso     | always-on NOR clamp and output driver                                           |
+| agorom_seq     | wake-up sequencer in sky130_fd_sc_hd cells                                      |
+
+## 2 Pins
+
+The macro has the pins below. Q, A, QV and READY are meant to drive sky130_fd_sc_hd inputs, and every
+bench loads each of them with a kit buffer.
+
+| Pin     | Direction | Description                                                                |
+|---------|-----------|----------------------------------------------------------------------------|
+| VDD     | supply    | 1.62 V to 1.98 V, always on                                                |
+| VSS     | supply    | ground                                                                     |
+| CLK     | input     | 50 MHz, 50% duty. A read evaluates while CLK is high                       |
+| PD      | input     | power-down, active high, asynchronous                                      |
+| Q[15:0] | output    | word, valid from the access time after CLK rises until the next CLK rise   |
+| A[3:0]  | output    | row of the word on Q                                                       |
+| QV      | output    | Q holds a wake-up word. Sample Q, A and QV at CLK's fall                   |
+| READY   | output    | all 16 words delivered                                                     |
+
+## 3 Operation
+
+### 3.1 Wake-up
+
+PD high holds the macro asleep. The header is off, the clamp holds VDDR at VSS, the sequencer's
+clock is gated off, Q is clamped low and QV and READY are low. When PD falls, SLEEP falls with it,
+the header charges VDDR and PG rises once the rail is up. A reset synchroniser releases the
+sequencer at the second CLK fall, and a two-flop synchroniser that runs during that release passes
+PG. At the third or fourth CLK fall the sequencer sets RDEN, QV and A = 0. It then counts A up at
+each CLK fall, and at the fall after row 15 it clears RDEN and QV and sets READY. Each row is read in
+the CLK-high half before the fall that presents it.
+
+The host takes Q, A and QV at each CLK fall and keeps the words taken with QV high. PD high at any
+time resets the sequencer and puts the core to sleep, and QV and READY fall with PD through one
+gate, ahead of the clamp on Q. A wake cut by PD restarts from row 0 at the next PD fall.
+
+The plot below shows a wake at tt from the wake bench's deck with more signals saved
+(`benches/plots/wake.sp`, `make plots`, column 0 extracted, the rest from the schematic).
+
+![Wake at tt](wake_tt.png)
+
+### 3.2 Read cycle
+
+While CLK is low, AZ shorts each sense inverter's input X to its output, so X settles at the
+inverter's trip point, and PRE pre-charges the bitline. When CLK rises, AZ falls, KICK lifts X by
+the step, PRE falls and WLEN raises one word line. An unprogrammed cell leaves the bitline alone and
+the keeper regenerates the 1. A programmed cell pulls the bitline and X down past trip and the
+column reads 0. Every read first shows a provisional 1 on D, which the open latch passes to Q, so Q
+can pulse high early in a 0-read. When CLK falls, the latch closes and the next auto-zero starts.
+
+The plot below shows reads of bit 0 at ss_cold, 1 and 1 then 0 and 0, from a copy of the access
+bench (`benches/plots/access.sp`, `make plots`, column 0 extracted). The provisional 1 on Q0 in the
+0 after a 0 reached 1.75 V (`q0_pulse_v`) before the access time.
+
+![Read cycle at ss_cold](read_ss_cold.png)
+
+The timing below is given at the corners named. The access time counts from CLK rising through
+half of VDD to Q within 10% of its final value, worst of the four transitions of bit 0.
+
+| Parameter                                         | Value     | Corner  | Source                                    |
+|---------------------------------------------------|-----------|---------|-------------------------------------------|
+| Access time, CLK rise to Q valid                  | 3.40 ns   | ss_cold | access bench, sign-off run, extracted     |
+| Access time at the typical corner                 | 1.92 ns   | tt      | model bench's access run, extracted       |
+| Earliest Q change after CLK rise (Q hold)         | 0.72 ns   | ff_hot  | model parameters of ff_hot, block runs    |
+| Wake-up, PD fall to the first word on Q settled   | 72.8 ns   | ss_cold | wake bench, sign-off run, extracted       |
+| CLK falls from PD fall to RDEN, worst phase       | 4         | every   | wake bench, `edges_to_rden`               |
+| PD pulse width                                    | at least one CLK period | |                              |
+
+A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
+bench checks pulses of 3 ns to 8 ns in the power-good wait, mid-read and after READY (section 8).
+
+## 4 Electrical characteristics
+
+Each row below is a row of the specification or an own row, with its limit, the worst figure over
+the corners that it names and the run that made it. The corners are tt (1.80 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C)
+and fs_hot (1.98 V, 85 C).
+
+| Parameter                                      | Limit           | Figure        | Corner          | Source                         | Run           |
+|------------------------------------------------|-----------------|---------------|-----------------|--------------------------------|---------------|
+| Wrong bits, wake and read of the test code     | 0               | 0             | every corner    | extracted column 0, schematic  | sign-off, wake |
+| Wake-up, PD fall to first correct word         | at most 150 ns  | 72.8 ns       | ss_cold         | extracted column 0, schematic  | sign-off, wake |
+| Access time, CLK rise to Q within 10%          | at most 7 ns    | 3.40 ns       | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Access time, stretch                           | at most 4 ns    | 3.40 ns       | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130 mV | ff_hot          | extracted column 0             | sign-off, hold |
+| Mismatch, reads of 0 and 1 right               | 40 of 40        | 40 of 40      | ss_cold, ff_hot | extracted column 0             | sign-off, mc   |
+| Power-down current, PD high                    | at most 2 uA    | 0.0064 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
+| Power-down current, stretch                    | at most 0.5 uA  | 0.0064 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
+| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.298 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
+| Auto-zero loop phase margin                    | at least 45 deg | 90.6 deg      | fs_hot          | extracted column 0             | sign-off, azloop |
+| Model access time against the column           | within 15%      | 0.24%         | tt              | model against extracted column | sign-off, model |
+| Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | extracted column 0             | sign-off, mc   |
+| Decision margin over the step (own row)        | at least 75%    | 121%          | ss_cold         | extracted column 0             | sign-off, mc   |
+
+The specification holds the figures of column 0 to its extracted layout. The other fifteen columns,
+the timing block, the decoder, the header, the detector, the clamps and the sequencer are
+simulated from their netlists with estimated wire loads, the sequencer from its routed netlist.
+
+## 5 Supply
+
+### 5.1 Power-down current
+
+With PD high, the pdcur bench measures the VDD current of the whole macro on transistors, worst of
+CLK running, held high and held low. That is the figure that the specification binds. The kit's
+Liberty gives the sequencer's always-on cells far more leakage than its transistor models do, so a
+power estimate that adds up Liberty leakage will read higher than the transistors. Both figures
+are given below. They must not be added.
+
+| Figure                                               | Value      | Corner or library                   | Source                                   |
+|------------------------------------------------------|------------|-------------------------------------|------------------------------------------|
+| Whole macro, PD high, transistors                    | 0.0064 uA  | ff_hot                              | pdcur bench, sign-off run                |
+| Sequencer cells, sum of Liberty cell_leakage_power   | 0.242 uA   | sky130_fd_sc_hd__ff_100C_1v95, 1.95 V | `make leakage`, 27 cells of the mapped netlist |
+| Whole macro, PD high, model                          | 0.0012 uA  | tt                                  | model bench at tt, block runs            |
+
+### 5.2 Read power
+
+Every programmed cell that is read discharges its bitline, so the read power depends on the code.
+The wake bench at tt gave the figures below, from `make power-code`, which rebuilds the array and
+the drawn column for each code in a copy of the project.
+
+| Code                              | Read power at 50 MHz | Corner | Source                             |
+|-----------------------------------|----------------------|--------|------------------------------------|
+| Test code (`rom/code.hex`)        | 0.298 mW             | tt     | wake bench, extracted column 0     |
+| Every cell programmed (all 0000)  | 0.366 mW             | tt     | wake bench, extracted column 0     |
+
+Both are within the specification's 0.9 mW. The model gives 0.345 mW at tt for the test code from
+its block runs (section 7).
+
+### 5.3 Wake inrush
+
+When PD falls, the header charges VDDR and its 12 pF decap from VDD. The peak VDD current of the
+first wake, between PD fall and the first AZ fall, is given below. VDD must be able to supply it
+without a droop that other circuits on VDD would see.
+
+| Corner   | Peak VDD current | Source                                               |
+|----------|------------------|------------------------------------------------------|
+| tt       | 22.7 mA          | wake bench, `inrush_ma`, extracted column 0          |
+| ss_cold  | 14.4 mA          | wake bench, `inrush_ma`, extracted column 0          |
+| ff_hot   | 29.5 mA          | wake bench, `inrush_ma`, extracted column 0          |
+
+The peak is sampled at the wake bench's 200 ps step bound and may be a few percent higher. The
+plot below shows the VDD current and VDDR during the wake at ss_cold and ff_hot (`make plots`).
+
+![Wake inrush](inrush.png)
+
+## 6 Mismatch margins
+
+The mc bench reads column 0, driven by the timing block and the decoder, through a first read, a 0
+after a 1, a 1 after a 0, a 0 after a 0 and a 1 after two 1s, then again after 400 ns of auto-zero.
+The margins below are the worst over 40 fixed-seed mismatch samples of the extracted column in the
+sign-off run.
+
+| Figure                                                    | ss_cold   | ff_hot    |
+|-----------------------------------------------------------|-----------|-----------|
+| Reads right                                               | 40 of 40  | 40 of 40  |
+| Decision margin over the step, worst sample               | 107%      |           |
+
+The decision margin is X when the word line rises minus the settled trip point, as a share of the
+step.
+
+## 7 Real-number model
+
+`rtl/agorom_model.sv` is a model of the whole macro for chip-level simulation in Icarus Verilog. It
+has the macro's pins (Q and A as buses) and the module name `agorom`, so it replaces the macro in a
+netlist. It holds the sequencer's own RTL, VDDR as a real rail that the header charges and the clamp
+discharges, PG from the rail, and each column's read as equations: the pre-charge level, the kick
+step, the cell's discharge of the bitline against the keeper, the trip decision and the latch. The
+words come from `rom/code.hex`.
+
+### 7.1 Use
+
+The model needs `rtl/agorom_seq.sv` and the kit's functional Verilog of sky130_fd_sc_hd.
+
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 top.sv rtl/agorom_model.sv rtl/agorom_seq.sv \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+    vvp a.out +agorom_params=rtl/params/agorom_ss_cold.params +agorom_code=rom/code.hex
+
+The parameter file names a corner, and `rtl/params/` holds one for each sign-off corner. PD must
+rise once after time zero (start it unknown or low), because the sequencer resets on PD's edge. Q
+is unknown from the wake until the first read, as the latches are, and a read with VDDR below 95% of
+VDD gives an unknown word. The model's VDD current is the real variable `i_vdd` of the instance.
+
+### 7.2 Parameters
+
+The model bench (`benches/model.tcl`) runs the block decks at one corner with column 0 as
+extracted and writes the parameter file: the timing block and decoder (`benches/blocks/timing.sp`),
+the header and detector, the clamp, the sequencer, the column with ideal phases
+(`benches/model/column.sp`) and the cell and keeper currents (`benches/model/cell.sp`). Each line of
+the file names the measure that it came from. `make model-params` writes the committed copies.
+
+### 7.3 Accuracy
+
+The model bench also runs the access bench's deck at its corner and compares the model's access
+time with the extracted column's. The figures below come from `make model-params`.
+
+| Corner  | Extracted column | Model    | Error  | Model wake-up |
+|---------|------------------|----------|--------|---------------|
+| tt      | 1.924 ns         | 1.929 ns | 0.24%  | 71.4 ns       |
+| ss_cold | 3.398 ns         | 3.138 ns | 7.7%   | 72.6 ns       |
+| ff_hot  | 1.335 ns         | 1.360 ns | 1.9%   | 70.8 ns       |
+| sf_cold | 2.614 ns         | 2.431 ns | 7.0%   | 71.9 ns       |
+| fs_hot  | 1.697 ns         | 1.732 ns | 2.0%   | 71.2 ns       |
+
+The specification binds the model at tt only. The model is fastest against the column at the slow
+corners, where the phase generator's slower edges delay the decision more than the column run's
+straight ramps do.
+
+## 8 Sequencer
+
+The sequencer is clocked on CLK's falling edge through one always-on gate that holds its clock low
+while PD is high. Its verification and implementation are summarised below.
+
+| Check                                                          | Result          | Run                       |
+|----------------------------------------------------------------|-----------------|---------------------------|
+| Self-checking bench around the model, failed checks            | 0 of 2643       | seqbench, sign-off run    |
+| Reset test, unknown outputs after reset, RTL and mapped netlist | 0              | seqreset, sign-off run    |
+| Stock flow, worst slack at the slow corner, 5% derate          |                 | seqflow, sign-off run     |
+| Stock flow, worst slack at the fast corner, 5% derate          |                 | seqflow, sign-off run     |
+| Stock flow, routing violations                                 |                 | seqflow, sign-off run     |
+
+The bench wakes the model at six CLK phases, raises PD after every count of falls from 1 to 20 so
+that it rises in every state, and gives PD pulses of 3 ns to 8 ns. It checks every word taken with
+QV high against the code, the order of the rows, READY after row 15, QV and READY low with PD high
+and Q clamped low in power-down.
+
+## 9 Column layout
+
+Column 0 is drawn in Magic from the kit's device generators (`layout/agorom_col0.tcl`) as a slice
+that sixteen copies abut into the array. Magic DRC and the kit's KLayout deck are clean and netgen
+LVS matches (`signoff run signoff/column.toml`). The slice is 8.00 um wide and 37.52 um high, an
+area of 300.16 um2, with 14.56 fF of wiring on X and 14.52 fF on the bitline.
+
+![Column 0](agorom_col0.png)
+
+## 10 Integration notes
+
+- Q is valid from the access time after CLK rises until the next CLK rise. In a 0-read Q can pulse
+  high before the access time, because every read first shows a provisional 1. Sample Q at CLK's
+  fall, and do not drive a trim DAC straight from Q.
+- Q is undefined while QV is low. Between the wake and the first read it shows whatever state the
+  latches powered up in, and it can pulse to 42% of VDD for about 0.2 ns when SLEEP falls.
+- A, QV and READY change just after CLK falls, so the host's sampling flops see them at the next
+  fall.
+- The wake draws the inrush of section 5.3 from VDD.
+- The macro leaves the header off and VDDR clamped while PD is high. PD may be released at any CLK
+  phase.
