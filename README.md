@@ -46,7 +46,9 @@ mismatch row ran 40 fixed-seed samples at each of its two corners.
 | Auto-zero loop phase margin                   | at least 45 deg | 90.6 deg        | fs_hot          | extracted   |
 | Reads with VDDR at 1.539 V (own row)          | all right       | all right       | ss_cold         | extracted   |
 | Decision margin as a share of the step (own row) | at least 75%  | 121%            | ss_cold         | extracted   |
-| Model access time against the column          | within 15%      | not built       |                 |             |
+| Model access time against the column          | within 15%      | 0.24%           | tt              | extracted   |
+| Sequencer bench around the model, failed checks | 0              | 0               | no corner       | model       |
+| Sequencer reset test, unknown outputs          | 0               | 0               | no corner       | RTL, netlist |
 
 The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
 figures.
@@ -57,6 +59,15 @@ rises, a 1 after a 0 and a 1 after two 1s, and divides it by the step of a read 
 auto-zero. At ss_cold it was 121% at 1.62 V (step 131.5 mV) and 132% at 1.539 V (step 125.1 mV),
 and 107% at worst over the 40 mismatch samples at 1.62 V. The access bench measured a step of
 140 mV at ss_cold on the extracted column.
+
+## Model
+
+`rtl/agorom_model.sv` is a real-number SystemVerilog model of the macro (module `agorom`) for
+chip-level simulation in Icarus Verilog. It runs the sequencer's own RTL, charges VDDR as a real
+rail and reads each column by equations whose constants come from block runs at one corner, kept
+in `rtl/params/`. The model bench (`benches/model.tcl`) makes those runs with column 0 extracted,
+writes the parameter file, wakes the model and compares its access time with the extracted
+column's. Its use and accuracy at each corner are in the datasheet, section 7.
 
 ## Drawn column
 
@@ -87,7 +98,7 @@ The project needs these tools on the PATH, with the SKY130 kit under `PDK_ROOT` 
 |-----------|-----------------------------------------------------------------|
 | ngspice   | every bench                                                     |
 | yosys     | synthesis of the sequencer into sky130_fd_sc_hd cells           |
-| iverilog  | the sequencer's quick check                                     |
+| iverilog  | the sequencer's checks, the real-number model and its benches   |
 | tclsh     | netlist generators, measurement scripts and the own tests       |
 | magic     | the drawn column, its DRC and extraction                        |
 | netgen    | LVS of the drawn column (through `signoff`)                     |
@@ -100,8 +111,10 @@ Ruby. It runs under `$PYTHON_EXE`, which has the klayout module.
 `signoff run signoff/agorom.toml` runs every bench at the corners of the locked limits and holds each
 figure to the specification. `signoff run signoff/column.toml` judges the drawn column alone. Both
 plant the faults under `tests/faults/` in a copy of the project and require each to be caught: the
-decoder's rows 5 and 6 swapped (caught by the read-1 hold) and the column drawn from the wrong bit
-of the code (caught by LVS). Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
+decoder's rows 5 and 6 swapped (caught by the read-1 hold), the power header drawn at the minimum
+channel length (caught by the power-down current, and the model's power-down current moves with
+it), the sequencer's read flop left out of its reset (caught by the reset test) and the column drawn
+from the wrong bit of the code (caught by LVS). Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row
 and part that is not met or not built yet, with its reason.
 
@@ -131,6 +144,7 @@ Other targets are listed below.
 | `make check`       | the sequencer's quick check, the own tests and `signoff run` on both configurations |
 | `make signoff`     | `signoff run` on `signoff/column.toml` and `signoff/agorom.toml`         |
 | `make plots`       | the datasheet plots `doc/wake_tt.png`, `doc/read_ss_cold.png` and `doc/inrush.png` from runs of `benches/plots/`, outside CI (installs Debian's gnuplot-nox when gnuplot is missing) |
+| `make model-params` | the model bench at the five corners, and the parameter files `rtl/params/` from them, outside CI |
 | `make power-code`  | the wake bench at tt for the test code and for every cell programmed, in a copy under `build/power-code/`, with both read powers, outside CI |
 
 While designing, one bench runs at one corner with
@@ -143,11 +157,11 @@ While designing, one bench runs at one corner with
 |------------|--------------------------------------------------------------------------|
 | spice/     | one block a file; `agorom_col0.spice` and `agorom_array.spice` are generated |
 | rom/       | the ROM code, `code.hex`                                                 |
-| rtl/       | the sequencer                                                            |
+| rtl/       | the sequencer, the real-number model and its parameter files             |
 | layout/    | the Magic script of column 0                                             |
 | flow/      | the sequencer's synthesis script                                         |
 | scripts/   | netlist generators and the layout picture                                |
 | benches/   | sign-off decks, their measurement scripts and the block benches          |
 | signoff/   | configuration, copied locked limits and the pending list                 |
 | tests/     | own tests, their inputs in `cases/` and the planted faults in `faults/`  |
-| doc/       | datasheet, design review, failure notes                                  |
+| doc/       | datasheet (`doc/datasheet.md`), design review, failure notes, plots      |
