@@ -34,20 +34,22 @@ array-check:
 	cmp build/array/agorom_array.spice spice/agorom_array.spice
 
 # ---- sequencer -------------------------------------------------------------
-SEQ_NETLIST = build/synth/agorom_seq.v
+SEQ_FLOW    = build/flow
+SEQ_NETLIST = $(SEQ_FLOW)/agorom_seq.v
+SEQ_INPUTS  = rtl/agorom_seq.sv flow/config.mk flow/agorom_seq.sdc flow/seq_flow.tcl
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 seq: $(SEQUENCER)
 
-$(SEQ_NETLIST): rtl/agorom_seq.sv flow/seq_synth.tcl
-	mkdir -p build/synth
-	$(YOSYS) -q -l build/synth/agorom_seq.log -c flow/seq_synth.tcl
+# synthesis to a routed block in ORFS, then every placed cell as SPICE
+$(SEQ_NETLIST): $(SEQ_INPUTS)
+	$(TCLSH) flow/seq_flow.tcl $(SEQ_FLOW)
 
 $(SEQUENCER): $(SEQ_NETLIST) rtl/agorom_seq.sv scripts/verilog2spice.tcl
 	mkdir -p build/spice
 	$(TCLSH) scripts/verilog2spice.tcl $(SEQ_NETLIST) rtl/agorom_seq.sv $@
 
-# quick Icarus check of the RTL and of the mapped netlist
+# quick Icarus check of the RTL and of the routed netlist
 seq-quick: $(SEQ_NETLIST)
 	mkdir -p build/seq_quick
 	for source in rtl/agorom_seq.sv $(SEQ_NETLIST); do \

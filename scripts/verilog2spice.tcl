@@ -3,6 +3,7 @@
 # verilog2spice.tcl  gate-level Verilog to a kit-cell SPICE subcircuit
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/verilog2spice.tcl NETLIST.v SOURCE.sv OUTPUT.spice
+# The subcircuit's ports follow the module header of SOURCE.sv.
 
 if {[llength $argv] != 3} {
     puts stderr "usage: verilog2spice.tcl NETLIST.v SOURCE.sv OUTPUT.spice"
@@ -67,59 +68,100 @@ proc output_pins {cell} {
 # Netlist parsing
 # ----------------------------------------------------------------------------
 
-set text [slurp $netlist_path]
-regsub -all {/\*.*?\*/} $text "" text
-regsub -all -line {//.*$} $text "" text
+proc strip_comments {text} {
+    regsub -all {/\*.*?\*/} $text "" text
+    regsub -all -line {//.*$} $text "" text
+    return $text
+}
 
+set text [strip_comments [slurp $netlist_path]]
 if {![regexp {\mmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\mendmodule} $text -> top port_list body]} {
     fail "no module in $netlist_path"
 }
 
 # Declared ranges
-set ranges [dict create]
-foreach {-> kind msb lsb names} [regexp -all -inline \
-        {\m(input|output|inout|wire)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);} $body] {
-    foreach name [split $names ","] {
-        set name [string trim $name]
-        if {$msb ne ""} { dict set ranges $name [list $msb $lsb] }
-    }
-}
-
-# Subcircuit ports, bus bits in ascending order
-set ports {}
-set port_nets {}
-foreach name [split $port_list ","] {
-    set name [string trim $name]
-    if {[dict exists $ranges $name]} {
-        lassign [dict get $ranges $name] msb lsb
-        set low  [expr {min($msb, $lsb)}]
-        set high [expr {max($msb, $lsb)}]
-        for {set bit $low} {$bit <= $high} {incr bit} {
-            lappend ports "$name$bit"
-            lappend port_nets "$name\[$bit\]"
+proc declared_ranges {body} {
+    set ranges [dict create]
+    foreach {-> kind msb lsb names} [regexp -all -inline \
+            {\m(input|output|inout|wire)\s+(?:logic\s+|wire\s+|reg\s+)?(?:\[(\d+):(\d+)\]\s*)?([^;]+);} $body] {
+        foreach name [split $names ","] {
+            set name [string trim $name]
+            if {$msb ne ""} { dict set ranges $name [list $msb $lsb] }
         }
-    } else {
-        lappend ports $name
-        lappend port_nets $name
     }
+    return $ranges
+}
+set ranges [declared_ranges $body]
+
+# Port bits of a header, bus bits in ascending order: {spice_name verilog_bit ...}
+proc port_bits {port_list ranges} {
+    set bits {}
+    foreach item [split $port_list ","] {
+        if {![regexp {(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*$} [string trim $item] -> msb lsb name]} {
+            fail "cannot read port '[string trim $item]'"
+        }
+        if {$msb eq "" && [dict exists $ranges $name]} {
+            lassign [dict get $ranges $name] msb lsb
+        }
+        if {$msb eq ""} {
+            lappend bits $name $name
+            continue
+        }
+        for {set bit [expr {min($msb, $lsb)}]} {$bit <= max($msb, $lsb)} {incr bit} {
+            lappend bits "$name$bit" "$name\[$bit\]"
+        }
+    }
+    return $bits
+}
+set netlist_bits [port_bits $port_list $ranges]
+
+# The flow may write the ports in any order, so the source's header sets it
+set source_text [strip_comments [slurp $source_path]]
+if {![regexp "\\mmodule\\s+$top\\s*\\((.*?)\\)\\s*;(.*?)\\mendmodule" $source_text -> source_list source_body]} {
+    fail "no module $top in $source_path"
+}
+set source_bits [port_bits $source_list [declared_ranges $source_body]]
+if {[lsort [dict keys $source_bits]] ne [lsort [dict keys $netlist_bits]]} {
+    fail "ports of $netlist_path ([dict keys $netlist_bits]) differ from $source_path ([dict keys $source_bits])"
+}
+set ports     [dict keys $source_bits]
+set port_nets [dict values $source_bits]
+
+# Verilog name to SPICE name
+proc spice_name {name} {
+    regsub -all {\[(\d+)\]} $name {_\1} name
+    regsub -all {[^A-Za-z0-9_]} $name {_} name
+    return $name
 }
 
 # Verilog bit to SPICE node
+set seen [dict create]
 proc node_of {expression} {
-    global ports port_nets
+    global ports port_nets seen
     set expression [string trim $expression]
     if {[regexp {^\d*'[bhdo]} $expression]} {
         fail "constant $expression in the netlist, map it to a tie cell"
     }
+
+    # An escaped identifier is never a bus bit, even when it reads like one,
+    # but one that needs no escape is the plain name.
+    set escaped 0
     if {[string index $expression 0] eq "\\"} {
         set expression [string range $expression 1 end]
+        set escaped [expr {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $expression]}]
     }
-    set index [lsearch -exact $port_nets $expression]
-    if {$index >= 0} { return [lindex $ports $index] }
-    regsub -all {\[(\d+)\]} $expression {_\1} expression
-    regsub -all {[^A-Za-z0-9_]} $expression {_} expression
-    if {$expression in {VDD VSS 0}} { fail "net $expression clashes with a supply" }
-    return $expression
+    if {!$escaped} {
+        set index [lsearch -exact $port_nets $expression]
+        if {$index >= 0} { return [lindex $ports $index] }
+    }
+
+    set node [spice_name $expression]
+    if {$node in [list VDD VSS 0 {*}$ports]} { fail "net $expression clashes with a port or supply" }
+    if {[dict exists $seen $node] && [dict get $seen $node] ne $expression} {
+        fail "nets [dict get $seen $node] and $expression both become $node"
+    }
+    dict set seen $node $expression
+    return $node
 }
 
 # Aliases from assign statements
@@ -145,6 +187,7 @@ foreach {-> left right} [regexp -all -inline {\massign\s+([^=]+?)\s*=\s*([^;]+?)
 
 # Instances
 set instances {}
+set instance_names [dict create]
 foreach {-> cell name connections} [regexp -all -inline \
         {\m(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(((?:[^;])*?)\)\s*;} $body] {
     if {![dict exists $cell_pins $cell]} { fail "cell $cell is not in $kit_spice" }
@@ -154,7 +197,9 @@ foreach {-> cell name connections} [regexp -all -inline \
             dict set pin_nodes $pin [root_of [node_of $expression]]
         }
     }
-    set instance X[node_of $name]
+    set instance X[spice_name [string trimleft $name "\\"]]
+    if {[dict exists $instance_names $instance]} { fail "instances $name and [dict get $instance_names $instance] both become $instance" }
+    dict set instance_names $instance $name
     set nodes {}
     foreach pin [dict get $cell_pins $cell] {
         if {[dict exists $supply_of $pin]} {
@@ -182,7 +227,7 @@ if {![llength $instances]} { fail "no kit cells in $netlist_path" }
 set rule [string repeat - 76]
 set lines [list \
     "* $rule" \
-    "* [file tail $output_path]  generated from $source_path by scripts/verilog2spice.tcl, do not edit" \
+    "* [file tail $output_path]  generated from $netlist_path by scripts/verilog2spice.tcl, do not edit" \
     "* $rule" \
     "" \
     ".subckt $top [join $ports] VDD VSS"]

@@ -121,8 +121,8 @@ Other targets are listed below.
 | Target             | Does                                                                     |
 |--------------------|--------------------------------------------------------------------------|
 | `make array`       | types out the ROM columns from `rom/code.hex` (`scripts/gen_array.tcl`)  |
-| `make seq`         | synthesises the sequencer and writes its SPICE netlist under `build/`    |
-| `make seq-quick`   | Icarus check of the sequencer RTL and of its mapped netlist              |
+| `make seq`         | takes the sequencer through ORFS to a routed block and writes its SPICE netlist under `build/` |
+| `make seq-quick`   | Icarus check of the sequencer RTL and of its routed netlist              |
 | `make layout`      | draws column 0 in Magic into `build/layout/`                             |
 | `make layout-png`  | writes the picture `doc/agorom_col0.png` with KLayout's Python module    |
 | `make read`        | the wake bench at tt and the list of the words read                      |

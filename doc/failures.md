@@ -89,3 +89,31 @@ These cost drawing time and are recorded so that the next column does not meet t
 - Magic's capm.11 keeps a capacitor 1.34 um from unrelated metal3, which sets the 1.14 um gap
   between bottom plates of different nets. Cg units on one joined plate pass at 0.84 um.
 - Magic wants 0.235 um from a poly contact to P diffusion, more than the 0.19 um to N diffusion.
+
+## 11 Reset release inside the removal window
+
+The flops that reset_n clears are clocked by the same falling edge that releases reset_n from the
+reset synchroniser. In the fast Liberty (ff, 1.95 V, -40 C) the synchroniser's clock-to-Q and wire
+come to about 0.2 ns, while dfrtn_1 asks for 0.31 ns of removal time, so the release fell inside the
+window by about 0.14 ns (a first trial of the stock flow, timed on its own extraction). The yosys
+netlist that the benches simulated before had the same race, but nothing timed it. At the first
+edge after the release, the read flop could take PG's synchronised value or not, one edge either
+way. The stock flow's hold repair now puts a dlygate4sd3_1 on reset_n, and the removal check passes
+with 0.32 ns to spare in the fast Liberty (seqflow bench at tt, on the flow's own extraction).
+
+## 12 Stock-flow traps
+
+These cost flow time and are recorded so that the next block does not meet them again.
+
+- The tree builder's dummy load cells have an open output, and the final report's clock-tree picture
+  then stops on GUI-0111 and waits forever. The tree is built with `-dont_use_dummy_load`.
+- buffer_ports picks clkdlybuf4s15_1 as its port buffer when none is named, which put about 0.8 ns
+  at ss on each port, PD's way to QV included. It is given buf_2.
+- The flow removes synthesis buffers before it buffers the ports, and the kept buf_1 on SLEEP went
+  with them. SLEEP is now PD through the input and output buffers, two buf_2 in series.
+- The kit's power grid needs a core at least about 29 um high for its met5 straps (PDN-0185), so the
+  die is 50 x 50 um for 411 um2 of cells.
+- ORFS's own 6_final.v leaves out the tap and fill cells, so the netlist for the benches is written
+  again from the routed database.
+- OpenSTA takes a port's output delay off a `set_max_delay` that ends at that port, so the bound on
+  PD to QV and READY carries the host's setup on top.
