@@ -31,7 +31,9 @@ limit was eased. The table below gives each finding with the test or run that co
    * - 3
      - PD rising 1 ns before a sampling CLK fall clamped Q while QV was still high.
      - serious
-     - QV and READY are gated by PD through one kit gate each, fewer stages than Q's clamp.
+     - QV and READY are gated by PD through one kit gate each, fewer stages than Q's clamp. The
+       stock flow keeps these gates and the SLEEP buffer as drawn and leaves the ports unbuffered
+       (``flow/seq_keep.tcl``).
      - wake bench, second wake cut by PD 1 ns before a fall; every word taken with QV high is
        checked.
    * - 4

@@ -2,6 +2,9 @@
 # seq_synth.tcl  Yosys mapping of the sequencer to kit cells
 # ----------------------------------------------------------------------------
 # Run from the project root: yosys -c flow/seq_synth.tcl
+# The macro's sequencer comes from the stock flow (flow/seq_flow.tcl). This
+# quick mapping serves the reset test, which maps a patched RTL again in its
+# own run folder without a place and route.
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set liberty  $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

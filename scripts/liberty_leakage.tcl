@@ -4,9 +4,13 @@
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/liberty_leakage.tcl NETLIST [LIBERTY]
 # LIBERTY defaults to the kit's sky130_fd_sc_hd ff_100C_1v95 file.
+# A cell that the Liberty gives no leakage (the flow's fill and tap cells)
+# counts as 0 only where the kit's SPICE library draws it with no device;
+# any other such cell fails the sum.
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set default_liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+set kit_spice $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 proc fail {message} {
     puts stderr "liberty_leakage: $message"
@@ -98,7 +102,37 @@ set missing {}
 foreach type [lsort [array names count]] {
     if {![info exists leakage($type)]} { lappend missing $type }
 }
-if {[llength $missing]} { fail "no cell_leakage_power in $liberty for: [join $missing {, }]" }
+
+# the device lines of each missing cell in the kit's SPICE library
+set empty {}
+if {[llength $missing]} {
+    if {![file readable $kit_spice]} { fail "cannot read $kit_spice" }
+    set handle [open $kit_spice]
+    set inside ""
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name in $missing ? $name : ""}]
+            if {$inside ne ""} { set devices($inside) 0 }
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside ""
+        } elseif {$inside ne "" && [regexp {^\s*[A-Za-z]} $line]} {
+            incr devices($inside)
+        }
+    }
+    close $handle
+    set unknown {}
+    foreach type $missing {
+        if {[info exists devices($type)] && $devices($type) == 0} {
+            lappend empty $type
+            set leakage($type) 0.0
+        } else {
+            lappend unknown $type
+        }
+    }
+    if {[llength $unknown]} {
+        fail "no cell_leakage_power in $liberty, and devices in the kit's SPICE, for: [join $unknown {, }]"
+    }
+}
 
 puts "liberty: [file normalize $liberty]"
 puts "netlist: [file normalize $netlist]"
@@ -112,6 +146,9 @@ foreach type [lsort [array names count]] {
     puts [format "%-32s %5d %12.4f %12.4f" $type $count($type) $each $sum]
 }
 puts ""
+if {[llength $empty]} {
+    puts "counted as 0, no Liberty leakage and no device in the kit's SPICE: [join $empty {, }]"
+}
 puts "cells = $cells"
 puts [format "voltage_v = %.2f" $voltage]
 puts [format "leakage_nw = %.3f" $total]

@@ -13,14 +13,6 @@ proc read_text {file} {
     return $text
 }
 
-proc variant {name text} {
-    set file [file join $test::scratch leakage_$name]
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
-    return $file
-}
-
 set liberty_text [read_text $liberty_file]
 set netlist_text [read_text $netlist_file]
 
@@ -35,7 +27,7 @@ test::near "sum in uA" [test::figure $stdout leakage_ua] 0.049 0.0001
 test::equal "flops listed" [regexp -line {^sky130_fd_sc_hd__dfrtn_1\s+3\s+30\.0+\s+90\.0+$} $stdout] 1
 test::equal "Liberty named" [regexp -line "^liberty: [file normalize $liberty_file]\$" $stdout] 1
 
-set picowatt [variant pw.lib [string map {"\"1nW\"" "\"1pW\""} $liberty_text]]
+set picowatt [test::write leakage_pw.lib [string map {"\"1nW\"" "\"1pW\""} $liberty_text]]
 lassign [test::script scripts/liberty_leakage.tcl $netlist_file $picowatt] code stdout stderr
 test::near "sum in nW from pW" [test::figure $stdout leakage_nw] 0.098 0.001
 
@@ -46,23 +38,33 @@ proc must_fail {name netlist liberty} {
         [expr {$code != 0 && [test::figure $stdout leakage_nw] eq ""}] $stdout$stderr
 }
 
-set tie [variant tie.v [string map {"endmodule" "  sky130_fd_sc_hd__conb_1 tie (.HI());\nendmodule"} $netlist_text]]
+set tie [test::write leakage_tie.v [string map {"endmodule" "  sky130_fd_sc_hd__conb_1 tie (.HI());\nendmodule"} $netlist_text]]
 must_fail "cell with no leakage entry" $tie $liberty_file
 
-set foreign [variant foreign.v [string map {"endmodule" "  sky130_fd_sc_hd__nand2_1 gate (.A(D), .B(Q), .Y());\nendmodule"} $netlist_text]]
+set foreign [test::write leakage_foreign.v [string map {"endmodule" "  sky130_fd_sc_hd__nand2_1 gate (.A(D), .B(Q), .Y());\nendmodule"} $netlist_text]]
 must_fail "cell not in the Liberty" $foreign $liberty_file
 
-set garbled [variant garbled.lib [string map {"cell_leakage_power : 4.0000000000" "cell_leakage_power : 4.O"} $liberty_text]]
+set garbled [test::write leakage_garbled.lib [string map {"cell_leakage_power : 4.0000000000" "cell_leakage_power : 4.O"} $liberty_text]]
 must_fail "garbled leakage value" $netlist_file $garbled
 
-set no_unit [variant nounit.lib [string map {"leakage_power_unit : \"1nW\";" ""} $liberty_text]]
+set no_unit [test::write leakage_nounit.lib [string map {"leakage_power_unit : \"1nW\";" ""} $liberty_text]]
 must_fail "no leakage unit" $netlist_file $no_unit
 
-set no_voltage [variant novoltage.lib [string map {"nom_voltage : 2.0000000000;" ""} $liberty_text]]
+set no_voltage [test::write leakage_novoltage.lib [string map {"nom_voltage : 2.0000000000;" ""} $liberty_text]]
 must_fail "no nominal voltage" $netlist_file $no_voltage
 
-set empty [variant empty.v "module empty(A);\n  input A;\nendmodule\n"]
+set empty [test::write leakage_empty.v "module empty(A);\n  input A;\nendmodule\n"]
 must_fail "netlist with no cells" $empty $liberty_file
 
 must_fail "missing netlist" [file join $test::scratch no_such_netlist.v] $liberty_file
 must_fail "missing Liberty" $netlist_file [file join $test::scratch no_such.lib]
+
+# ---- cells drawn without a device ------------------------------------------
+# The kit's SPICE library draws fill_1 and tapvpwrvgnd_1 with no device, so
+# their missing leakage counts as 0 and is named; the sum stays 98 nW.
+set filled [test::write leakage_filled.v [string map {"endmodule" "  sky130_fd_sc_hd__fill_1 filler ();\n  sky130_fd_sc_hd__tapvpwrvgnd_1 tap ();\nendmodule"} $netlist_text]]
+lassign [test::script scripts/liberty_leakage.tcl $filled $liberty_file] code stdout stderr
+test::equal "fill and tap: exits 0" $code 0
+test::equal "fill and tap: cells" [test::figure $stdout cells] 7
+test::near "fill and tap: sum in nW" [test::figure $stdout leakage_nw] 98.0 0.001
+test::equal "fill and tap: named as 0" [regexp -line {^counted as 0, .*sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__tapvpwrvgnd_1$} $stdout] 1

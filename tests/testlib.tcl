@@ -48,6 +48,15 @@ proc test::figure {text name} {
     return ""
 }
 
+# write TEXT to NAME in the scratch folder and return its path
+proc test::write {name text} {
+    set path [file join $test::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # write a wrdata-style table: NAMES are vectors, ROWS lists of numbers
 proc test::table {file names rows} {
     set handle [open $file w]

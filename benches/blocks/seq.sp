@@ -111,7 +111,8 @@ while k le 26
     meas tran a3_look    find v(A3)    at=$&t_look
     meas tran qv_look    find v(QV)    at=$&t_look
     meas tran ready_look find v(READY) at=$&t_look
-    if a0_look lt 0 or a1_look lt 0 or a2_look lt 0 or a3_look lt 0 or qv_look lt 0 or ready_look lt 0
+    * -1 is the not-found mark; an output at 0 V can undershoot by a few uV
+    if a0_look lt -0.5 or a1_look lt -0.5 or a2_look lt -0.5 or a3_look lt -0.5 or qv_look lt -0.5 or ready_look lt -0.5
       echo "seq: outputs not found before fall $&k"
       let failed = failed + 1
     end

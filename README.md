@@ -97,7 +97,8 @@ The project needs these tools on the PATH, with the SKY130 kit under `PDK_ROOT` 
 | Tool      | Used for                                                        |
 |-----------|-----------------------------------------------------------------|
 | ngspice   | every bench                                                     |
-| yosys     | synthesis of the sequencer into sky130_fd_sc_hd cells           |
+| yosys     | synthesis of the sequencer into sky130_fd_sc_hd cells (in ORFS, and alone for the reset test) |
+| openroad  | the sequencer's place and route in the kit's stock flow, ORFS under `FLOW_HOME` (default `/opt/orfs/flow`) |
 | iverilog  | the sequencer's checks, the real-number model and its benches   |
 | tclsh     | netlist generators, measurement scripts and the own tests       |
 | magic     | the drawn column, its DRC and extraction                        |
@@ -134,8 +135,8 @@ Other targets are listed below.
 | Target             | Does                                                                     |
 |--------------------|--------------------------------------------------------------------------|
 | `make array`       | types out the ROM columns from `rom/code.hex` (`scripts/gen_array.tcl`)  |
-| `make seq`         | synthesises the sequencer and writes its SPICE netlist under `build/`    |
-| `make seq-quick`   | Icarus check of the sequencer RTL and of its mapped netlist              |
+| `make seq`         | takes the sequencer through ORFS to a routed block and writes its SPICE netlist under `build/` |
+| `make seq-quick`   | Icarus check of the sequencer RTL and of its routed netlist              |
 | `make seqreset`    | Icarus reset test of the sequencer RTL and netlist (the `seqreset` bench) |
 | `make leakage`     | Liberty leakage of the sequencer's cells at ff_100C_1v95, outside CI     |
 | `make layout`      | draws column 0 in Magic into `build/layout/`                             |
@@ -159,7 +160,7 @@ While designing, one bench runs at one corner with
 | rom/       | the ROM code, `code.hex`                                                 |
 | rtl/       | the sequencer, the real-number model and its parameter files             |
 | layout/    | the Magic script of column 0                                             |
-| flow/      | the sequencer's synthesis script                                         |
+| flow/      | the sequencer's ORFS configuration, SDC, hook and flow scripts, and the quick mapping of the reset test |
 | scripts/   | netlist generators and the layout picture                                |
 | benches/   | sign-off decks, their measurement scripts and the block benches          |
 | signoff/   | configuration, copied locked limits and the pending list                 |

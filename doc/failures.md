@@ -144,3 +144,43 @@ was the column run's by construction and did not move with the cell's current. T
 measured apart, from the slope that a cell with its word line at 55% of VDDR gives and that cell's
 current in a DC run. At 40% of VDDR the cell was weaker than the keeper and the bitline did not
 fall, so the level was raised to 55%.
+
+## 17 Reset release inside the removal window
+
+The flops that reset_n clears are clocked by the same falling edge that releases reset_n from the
+reset synchroniser. In the fast Liberty (ff, 1.95 V, -40 C) the synchroniser's clock-to-Q and wire
+come to about 0.2 ns, while dfrtn_1 asks for 0.31 ns of removal time, so the release fell inside the
+window by about 0.14 ns (a first trial of the stock flow, timed on its own extraction). The yosys
+netlist that the benches simulated before had the same race, but nothing timed it. At the first
+edge after the release, the read flop could take PG's synchronised value or not, one edge either
+way. The stock flow's hold repair now puts a dlygate4sd3_1 on reset_n, and the removal check passes
+with 0.32 ns to spare in the fast Liberty (seqflow bench at tt, on the flow's own extraction).
+
+## 18 Stock-flow traps
+
+These cost flow time and are recorded so that the next block does not meet them again.
+
+- The tree builder's dummy load cells have an open output, and the final report's clock-tree picture
+  then stops on GUI-0111 and waits forever. The tree is built with `-dont_use_dummy_load`.
+- buffer_ports picks clkdlybuf4s15_1 as its port buffer when none is named, which put about 0.8 ns
+  at ss on each port, PD's way to QV included. It was given buf_2 at first (see the next item).
+- The flow removes synthesis buffers before it buffers the ports, and the kept buf_1 on SLEEP went
+  with them. SLEEP became PD through the input and output buffers, two buf_2 in series, and QV
+  became PD through the input buffer, the and2b and an output buffer: as many stages as Q's clamp,
+  which undid the fix of the design review's finding on QV after the clamp. A hook before the
+  floorplan (`flow/seq_keep.tcl`) now marks the four always-on gates don't-touch and the ports are
+  left unbuffered, so QV is one and2b behind PD again. Repair then drives SLEEP's 0.1 pF through a
+  clkbuf_16 after the kept buf_1.
+- The kit's power grid needs a core at least about 29 um high for its met5 straps (PDN-0185), so the
+  die is 50 x 50 um for 411 um2 of cells.
+- ORFS's own 6_final.v leaves out the tap and fill cells, so the netlist for the benches is written
+  again from the routed database.
+- OpenSTA takes a port's output delay off a `set_max_delay` that ends at that port, so the bound on
+  PD to QV and READY carries the host's setup on top.
+
+## 19 Sequencer block bench read a 0 V output as not found
+
+Once the routed sequencer drove A straight from its flops, without port buffers, the block bench
+`benches/blocks/seq.sp` reported seven outputs "not found". Each measure starts at -1 and a value
+below 0 was taken as the mark, but a flop's output at 0 V undershot to about -0.7 uV. The mark is
+now any value below -0.5 V.
