@@ -155,7 +155,7 @@ are given below. They must not be added.
 | Figure                                               | Value      | Corner or library                   | Source                                   |
 |------------------------------------------------------|------------|-------------------------------------|------------------------------------------|
 | Whole macro, PD high, transistors                    | 0.0064 uA  | ff_hot                              | pdcur bench, sign-off run                |
-| Sequencer cells, sum of Liberty cell_leakage_power   | 0.242 uA   | sky130_fd_sc_hd__ff_100C_1v95, 1.95 V | `make leakage`, 27 cells of the mapped netlist |
+| Sequencer cells, sum of Liberty cell_leakage_power   | 0.343 uA   | sky130_fd_sc_hd__ff_100C_1v95, 1.95 V | `make leakage`, the 31 cells with devices of the routed netlist |
 | Whole macro, PD high, model                          | 0.0012 uA  | tt                                  | model bench at tt, block runs            |
 
 ### 5.2 Read power
@@ -264,6 +264,14 @@ while PD is high. Its verification and implementation are summarised below.
 | Stock flow, worst slack at the slow corner, 5% derate          |                 | seqflow, sign-off run     |
 | Stock flow, worst slack at the fast corner, 5% derate          |                 | seqflow, sign-off run     |
 | Stock flow, routing violations                                 |                 | seqflow, sign-off run     |
+
+The stock flow (`flow/seq_flow.tcl`, ORFS with sky130hd) synthesises, places and routes the
+sequencer on a 50 x 50 um die, timed with the kit's ss_n40C_1v60 Liberty as its slow corner and
+ff_n40C_1v95 as its fast one, with a 20 ns clock on CLK and a 5% derate. The flow keeps the clock
+gate, the SLEEP buffer and the QV and READY gates as the RTL draws them and leaves the ports
+unbuffered, so that QV stays fewer stages behind PD than Q's clamp. Its routed netlist, with the
+taps and fill (154 of the 185 cells, none with a device), is the sequencer that the wake and pdcur
+benches simulate on transistors.
 
 The bench wakes the model at six CLK phases, raises PD after every count of falls from 1 to 20 so
 that it rises in every state, and gives PD pulses of 3 ns to 8 ns. It checks every word taken with
