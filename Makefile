@@ -154,5 +154,7 @@ plot-tools:
 	    || { echo "plots: gnuplot is not installed and could not be installed (Debian package gnuplot-nox)" >&2; exit 1; }
 
 # the wake bench at tt, for the test code and for an all-programmed code
+POWER_CORNER ?= tt
+
 power-code: array seq layout
-	$(TCLSH) scripts/power_code.tcl tests/cases/code/all_programmed.hex
+	$(TCLSH) scripts/power_code.tcl tests/cases/code/all_programmed.hex -corner $(POWER_CORNER)

@@ -177,6 +177,7 @@ circuit's waveforms.
        VDD when SLEEP falls at ff_hot.
      - minor
      - The datasheet states that Q is undefined while QV is low and gives the wake's inrush. The
-       clamp's comment now gives the measured pulse.
+       clamp's comment now gives the measured pulse: with the routed sequencer, whose SLEEP driver
+       is faster, it reached 23% of VDD at ss_cold and 17% at ff_hot (``make plots``).
      - The wake bench prints ``inrush_ma`` at every corner, recorded in the datasheet's supply
        section. The model drives Q unknown from the wake to the first read.

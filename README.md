@@ -26,7 +26,8 @@ VDD is always on. VDDR is switched by the header and feeds the timing generator,
 
 ## Results
 
-The figures below come from one `signoff run signoff/agorom.toml`. Column 0 is the drawn column,
+The figures below come from one `signoff run signoff/agorom.toml`, made by `.ci/run` on a clean
+clone of revision 730afe1. Column 0 is the drawn column,
 extracted by Magic with its wiring capacitance, and every bench that holds it simulates that
 extraction. The other fifteen columns, the timing block, the decoder, the header, the power-good
 detector, the clamps and the sequencer are simulated from their SPICE netlists with estimated wire
@@ -34,21 +35,24 @@ loads, so signoff names the status "met on the schematic". Each figure is the wo
 that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.98 V 85 C). The
 mismatch row ran 40 fixed-seed samples at each of its two corners.
 
-| Figure                                        | Limit           | Result          | Corner          | Column 0    |
+| Figure                                        | Limit           | Result          | Corner          | Netlist     |
 |-----------------------------------------------|-----------------|-----------------|-----------------|-------------|
 | Wrong bits, wake and read of the test code    | 0               | 0               | every corner    | extracted   |
 | Wake-up, PD fall to first correct word        | at most 150 ns  | 72.8 ns         | ss_cold         | extracted   |
 | Access time, CLK rise to Q0 within 10%        | at most 7 ns    | 3.40 ns         | ss_cold         | extracted   |
 | Read-1 hold, CLK high 30 ns                   | holds           | holds, 130 mV   | ff_hot          | extracted   |
 | Mismatch, reads of 0 and 1 right              | 40 of 40        | 40 of 40        | ss_cold, ff_hot | extracted   |
-| Power-down current                            | at most 2 uA    | 0.0064 uA       | ff_hot          | extracted   |
-| Average read power at 50 MHz                  | at most 0.9 mW  | 0.298 mW        | tt              | extracted   |
+| Power-down current                            | at most 2 uA    | 0.0099 uA       | ff_hot          | extracted   |
+| Average read power at 50 MHz                  | at most 0.9 mW  | 0.310 mW        | tt              | extracted   |
 | Auto-zero loop phase margin                   | at least 45 deg | 90.6 deg        | fs_hot          | extracted   |
 | Reads with VDDR at 1.539 V (own row)          | all right       | all right       | ss_cold         | extracted   |
 | Decision margin as a share of the step (own row) | at least 75%  | 121%            | ss_cold         | extracted   |
 | Model access time against the column          | within 15%      | 0.24%           | tt              | extracted   |
 | Sequencer bench around the model, failed checks | 0              | 0               | no corner       | model       |
 | Sequencer reset test, unknown outputs          | 0               | 0               | no corner       | RTL, netlist |
+| Sequencer worst slack after the stock flow, slow Liberty | at least 0 ns | 0.525 ns | ss_n40C_1v60  | routed      |
+| Sequencer worst slack after the stock flow, fast Liberty | at least 0 ns | 0.123 ns | ff_n40C_1v95  | routed      |
+| Sequencer routing violations                  | 0               | 0               | no corner       | routed      |
 
 The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
 figures.
@@ -146,7 +150,7 @@ Other targets are listed below.
 | `make signoff`     | `signoff run` on `signoff/column.toml` and `signoff/agorom.toml`         |
 | `make plots`       | the datasheet plots `doc/wake_tt.png`, `doc/read_ss_cold.png` and `doc/inrush.png` from runs of `benches/plots/`, outside CI (installs Debian's gnuplot-nox when gnuplot is missing) |
 | `make model-params` | the model bench at the five corners, and the parameter files `rtl/params/` from them, outside CI |
-| `make power-code`  | the wake bench at tt for the test code and for every cell programmed, in a copy under `build/power-code/`, with both read powers, outside CI |
+| `make power-code`  | the wake bench at `POWER_CORNER` (default tt) for the test code and for every cell programmed, in a copy under `build/power-code/`, with both read powers, outside CI |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/agorom.toml BENCH --corner ss_cold`, or, for the block benches under

@@ -11,8 +11,9 @@ rows 0 to 15 once and raises READY.
 
 Every figure below names the run that made it and says whether column 0 was the extracted layout,
 whether the rest was simulated from its schematic, or whether the figure comes from the model.
-"Sign-off run" means the run of `signoff run signoff/agorom.toml` in `make check`, whose figures are
-kept in `build/signoff/agorom/report.json`.
+"Sign-off run" means the run of `signoff run signoff/agorom.toml` in `make check`, made by `.ci/run`
+on a clean clone of revision 730afe1 (834 s on 8 cores), whose figures are kept in
+`build/signoff/agorom/report.json` and `build/signoff/agorom/spec/`.
 
 ## 1 Design
 
@@ -107,12 +108,16 @@ half of VDD to Q within 10% of its final value, worst of the four transitions of
 |---------------------------------------------------|-----------|---------|-------------------------------------------|
 | Access time, CLK rise to Q valid                  | 3.40 ns   | ss_cold | access bench, sign-off run, extracted     |
 | Access time at the typical corner                 | 1.92 ns   | tt      | model bench's access run, extracted       |
-| Earliest Q change after CLK rise (Q hold)         | 0.72 ns   | ff_hot  | model parameters of ff_hot, block runs    |
+| Earliest Q change after CLK rise (Q hold)         | 0.72 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
 | Wake-up, PD fall to the first word on Q settled   | 72.8 ns   | ss_cold | wake bench, sign-off run, extracted       |
-| CLK falls from PD fall to RDEN, worst phase       | 4         | every   | wake bench, `edges_to_rden`               |
+| CLK falls between PD fall and RDEN, worst phase   | 3         | every   | wake bench, `edges_to_rden`, sign-off run |
 | PD pulse width                                    | at least one CLK period | |                              |
 
-A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
+(1) The sum of the kick, sense, latch and clamp delays of a rising Q (`t_clk_kick`, `t_sense_up`,
+`t_latch_up` and `t_iso_up` in `rtl/params/agorom_ff_hot.params`, from `make model-params`).
+
+The wake bench lets PD fall 0.5 ns after a CLK fall, the worst phase, and RDEN rises at the fourth
+fall. A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
 bench checks pulses of 3 ns to 8 ns in the power-good wait, mid-read and after READY (section 8).
 
 ## 4 Electrical characteristics
@@ -130,13 +135,18 @@ and fs_hot (1.98 V, 85 C).
 | Access time, stretch                           | at most 4 ns    | 3.40 ns       | ss_cold         | extracted column 0, schematic  | sign-off, access |
 | Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130 mV | ff_hot          | extracted column 0             | sign-off, hold |
 | Mismatch, reads of 0 and 1 right               | 40 of 40        | 40 of 40      | ss_cold, ff_hot | extracted column 0             | sign-off, mc   |
-| Power-down current, PD high                    | at most 2 uA    | 0.0064 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
-| Power-down current, stretch                    | at most 0.5 uA  | 0.0064 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
-| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.298 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
+| Power-down current, PD high                    | at most 2 uA    | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
+| Power-down current, stretch                    | at most 0.5 uA  | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
+| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.310 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
 | Auto-zero loop phase margin                    | at least 45 deg | 90.6 deg      | fs_hot          | extracted column 0             | sign-off, azloop |
 | Model access time against the column           | within 15%      | 0.24%         | tt              | model against extracted column | sign-off, model |
 | Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | extracted column 0             | sign-off, mc   |
 | Decision margin over the step (own row)        | at least 75%    | 121%          | ss_cold         | extracted column 0             | sign-off, mc   |
+| Sequencer bench around the model, failed checks | 0              | 0             | no corner       | model                          | sign-off, seqbench |
+| Sequencer reset test, unknown outputs          | 0               | 0             | no corner       | RTL and mapped netlist         | sign-off, seqreset |
+| Sequencer worst slack, slow Liberty, 5% derate | at least 0 ns   | 0.525 ns      | ss_n40C_1v60    | routed sequencer               | sign-off, seqflow |
+| Sequencer worst slack, fast Liberty, 5% derate | at least 0 ns   | 0.123 ns      | ff_n40C_1v95    | routed sequencer               | sign-off, seqflow |
+| Sequencer routing violations                   | 0               | 0             | no corner       | routed sequencer               | sign-off, seqflow |
 
 The specification holds the figures of column 0 to its extracted layout. The other fifteen columns,
 the timing block, the decoder, the header, the detector, the clamps and the sequencer are
@@ -154,23 +164,26 @@ are given below. They must not be added.
 
 | Figure                                               | Value      | Corner or library                   | Source                                   |
 |------------------------------------------------------|------------|-------------------------------------|------------------------------------------|
-| Whole macro, PD high, transistors                    | 0.0064 uA  | ff_hot                              | pdcur bench, sign-off run                |
+| Whole macro, PD high, transistors                    | 0.0099 uA  | ff_hot                              | pdcur bench, sign-off run                |
 | Sequencer cells, sum of Liberty cell_leakage_power   | 0.343 uA   | sky130_fd_sc_hd__ff_100C_1v95, 1.95 V | `make leakage`, the 31 cells with devices of the routed netlist |
-| Whole macro, PD high, model                          | 0.0012 uA  | tt                                  | model bench at tt, block runs            |
+| Whole macro, PD high, model                          | 0.0098 uA  | ff_hot                              | model bench at ff_hot, `make model-params` |
 
 ### 5.2 Read power
 
 Every programmed cell that is read discharges its bitline, so the read power depends on the code.
-The wake bench at tt gave the figures below, from `make power-code`, which rebuilds the array and
-the drawn column for each code in a copy of the project.
+The wake bench gave the figures below, from `make power-code` at tt and at ff_hot
+(`POWER_CORNER=ff_hot`), which rebuilds the array and the drawn column for each code in a copy of
+the project.
 
-| Code                              | Read power at 50 MHz | Corner | Source                             |
-|-----------------------------------|----------------------|--------|------------------------------------|
-| Test code (`rom/code.hex`)        | 0.298 mW             | tt     | wake bench, extracted column 0     |
-| Every cell programmed (all 0000)  | 0.366 mW             | tt     | wake bench, extracted column 0     |
+| Code                              | Read power at 50 MHz, tt | Read power at 50 MHz, ff_hot | Source                          |
+|-----------------------------------|--------------------------|------------------------------|---------------------------------|
+| Test code (`rom/code.hex`)        | 0.310 mW                 | 0.625 mW                     | wake bench, extracted column 0  |
+| Every cell programmed (all 0000)  | 0.377 mW                 | 0.675 mW                     | wake bench, extracted column 0  |
 
-Both are within the specification's 0.9 mW. The model gives 0.345 mW at tt for the test code from
-its block runs (section 7).
+Both codes are within the specification's 0.9 mW at both corners, though it binds the read power
+at tt only; ff_hot draws the most of the five corners. For the test code the sign-off run's
+wake bench gave 0.190 mW at ss_cold, 0.187 mW at sf_cold and 0.541 mW at fs_hot; section 7.3 sets
+the model's figures beside these.
 
 ### 5.3 Wake inrush
 
@@ -178,11 +191,13 @@ When PD falls, the header charges VDDR and its 12 pF decap from VDD. The peak VD
 first wake, between PD fall and the first AZ fall, is given below. VDD must be able to supply it
 without a droop that other circuits on VDD would see.
 
-| Corner   | Peak VDD current | Source                                               |
-|----------|------------------|------------------------------------------------------|
-| tt       | 22.7 mA          | wake bench, `inrush_ma`, extracted column 0          |
-| ss_cold  | 14.4 mA          | wake bench, `inrush_ma`, extracted column 0          |
-| ff_hot   | 29.5 mA          | wake bench, `inrush_ma`, extracted column 0          |
+| Corner   | Peak VDD current | Source                                                      |
+|----------|------------------|-------------------------------------------------------------|
+| tt       | 23.1 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| ss_cold  | 14.4 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| ff_hot   | 30.0 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| sf_cold  | 14.4 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| fs_hot   | 27.9 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
 
 The peak is sampled at the wake bench's 200 ps step bound and may be a few percent higher. The
 plot below shows the VDD current and VDDR during the wake at ss_cold and ff_hot (`make plots`).
@@ -199,7 +214,7 @@ sign-off run.
 | Figure                                                    | ss_cold   | ff_hot    |
 |-----------------------------------------------------------|-----------|-----------|
 | Reads right                                               | 40 of 40  | 40 of 40  |
-| Decision margin over the step, worst sample               | 107%      |           |
+| Decision margin over the step, worst sample               | 107%      | 103%      |
 
 The decision margin is X when the word line rises minus the settled trip point, as a share of the
 step.
@@ -240,13 +255,35 @@ the file names the measure that it came from. `make model-params` writes the com
 The model bench also runs the access bench's deck at its corner and compares the model's access
 time with the extracted column's. The figures below come from `make model-params`.
 
-| Corner  | Extracted column | Model    | Error  | Model wake-up |
-|---------|------------------|----------|--------|---------------|
-| tt      | 1.924 ns         | 1.929 ns | 0.24%  | 71.4 ns       |
-| ss_cold | 3.398 ns         | 3.138 ns | 7.7%   | 72.6 ns       |
-| ff_hot  | 1.335 ns         | 1.360 ns | 1.9%   | 70.8 ns       |
-| sf_cold | 2.614 ns         | 2.431 ns | 7.0%   | 71.9 ns       |
-| fs_hot  | 1.697 ns         | 1.732 ns | 2.0%   | 71.2 ns       |
+| Corner  | Access, extracted column | Access, model | Error  | Wake-up, wake bench | Wake-up, model |
+|---------|--------------------------|---------------|--------|---------------------|----------------|
+| tt      | 1.924 ns                 | 1.929 ns      | 0.24%  | 71.3 ns             | 71.4 ns        |
+| ss_cold | 3.398 ns                 | 3.138 ns      | 7.7%   | 72.8 ns             | 72.6 ns        |
+| ff_hot  | 1.335 ns                 | 1.360 ns      | 1.9%   | 70.8 ns             | 70.8 ns        |
+| sf_cold | 2.614 ns                 | 2.431 ns      | 7.0%   | 72.1 ns             | 71.9 ns        |
+| fs_hot  | 1.697 ns                 | 1.732 ns      | 2.0%   | 71.2 ns             | 71.2 ns        |
+
+The wake bench's figures in this table are from the sign-off run, and the model bench at tt in the
+sign-off run gave the same tt figures as `make model-params`. The model's supply current is the sum
+of the block runs' currents, so it does not see the currents that flow between blocks. It reads
+12% to 16% above the wake bench in reads, and within 1% of the pdcur bench at ff_hot in power-down.
+The table below compares them.
+
+| Corner  | Read power, wake bench | Read power, model | Power-down current, pdcur bench | Power-down current, model |
+|---------|------------------------|-------------------|---------------------------------|---------------------------|
+| tt      | 0.310 mW               | 0.358 mW          |                                 | 0.0014 uA                 |
+| ss_cold | 0.190 mW               | 0.218 mW          |                                 | 0.0189 uA                 |
+| ff_hot  | 0.625 mW               | 0.724 mW          | 0.0099 uA                       | 0.0098 uA                 |
+| sf_cold | 0.187 mW               | 0.219 mW          |                                 | 0.0010 uA                 |
+| fs_hot  | 0.541 mW               | 0.618 mW          |                                 | 0.0056 uA                 |
+
+The pdcur bench runs at ff_hot only, where the specification binds the power-down current. The
+model's 0.0189 uA at ss_cold is almost all one cell: the hold buffer dlygate4sd3_1 that the stock
+flow put on the sequencer's reset drew 18.0 nA at ss_cold in a one-cell ngspice run, against 3.6 pA
+for a buf_1, whatever its input. At that corner the kit's model bin of one of its hvt PMOS fails
+BSIM's own parameter check (Dsub and Pclm negative), which the `ng_nomodcheck` setting of the
+sign-off's ngspice start-up file lets through, so the figure is an artefact of the model rather than a leak to expect
+on silicon.
 
 The specification binds the model at tt only. The model is fastest against the column at the slow
 corners, where the phase generator's slower edges delay the decision more than the column run's
@@ -261,9 +298,9 @@ while PD is high. Its verification and implementation are summarised below.
 |----------------------------------------------------------------|-----------------|---------------------------|
 | Self-checking bench around the model, failed checks            | 0 of 2643       | seqbench, sign-off run    |
 | Reset test, unknown outputs after reset, RTL and mapped netlist | 0              | seqreset, sign-off run    |
-| Stock flow, worst slack at the slow corner, 5% derate          |                 | seqflow, sign-off run     |
-| Stock flow, worst slack at the fast corner, 5% derate          |                 | seqflow, sign-off run     |
-| Stock flow, routing violations                                 |                 | seqflow, sign-off run     |
+| Stock flow, worst slack at the slow corner, 5% derate          | 0.525 ns        | seqflow, sign-off run     |
+| Stock flow, worst slack at the fast corner, 5% derate          | 0.123 ns        | seqflow, sign-off run     |
+| Stock flow, routing violations                                 | 0               | seqflow, sign-off run     |
 
 The stock flow (`flow/seq_flow.tcl`, ORFS with sky130hd) synthesises, places and routes the
 sequencer on a 50 x 50 um die, timed with the kit's ss_n40C_1v60 Liberty as its slow corner and
@@ -293,7 +330,9 @@ area of 300.16 um2, with 14.56 fF of wiring on X and 14.52 fF on the bitline.
   high before the access time, because every read first shows a provisional 1. Sample Q at CLK's
   fall, and do not drive a trim DAC straight from Q.
 - Q is undefined while QV is low. Between the wake and the first read it shows whatever state the
-  latches powered up in, and it can pulse to 42% of VDD for about 0.2 ns when SLEEP falls.
+  latches powered up in, and it pulses when SLEEP falls: to 0.37 V (23% of VDD) at ss_cold and
+  0.34 V at ff_hot, above 10% of VDD for about 0.13 ns, in the plots' copy of the wake bench
+  (`make plots`, column 0 extracted, the rest from the schematic).
 - A, QV and READY change just after CLK falls, so the host's sampling flops see them at the next
   fall.
 - The wake draws the inrush of section 5.3 from VDD.

@@ -184,3 +184,14 @@ Once the routed sequencer drove A straight from its flops, without port buffers,
 `benches/blocks/seq.sp` reported seven outputs "not found". Each measure starts at -1 and a value
 below 0 was taken as the mark, but a flop's output at 0 V undershot to about -0.7 uV. The mark is
 now any value below -0.5 V.
+
+## 20 Power-down current of the hold buffer at ss_cold
+
+The model's power-down current came out larger at ss_cold (0.0189 uA) than at ff_hot (0.0098 uA).
+The sequencer's block run drew a steady 18.4 nA with PD high at ss_cold, with CLK running, held low
+or held high. A one-cell run at ss_cold gave 18.0 nA for dlygate4sd3_1, the hold buffer that the
+stock flow puts on reset_n, against 3.6 pA for a buf_1. Run without the sign-off's ngspice start-up
+file, which sets `ng_nomodcheck`, ngspice stops on that cell's hvt PMOS at ss ("Dsub = -0.14 is
+negative", "Pclm = -0.19 is not positive"), so the current is an artefact of a kit model bin. It is
+far below the 2 uA limit, which binds at ff_hot, and no change was made. The datasheet names it
+beside the model's figure.
