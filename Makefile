@@ -15,7 +15,7 @@ GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
 .PHONY: all array array-check seq layout layout-png read seq-quick crossings model-params check signoff clean \
-        plots plot-tools power-code
+        plots plot-tools power-code seqreset leakage
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
 
@@ -101,8 +101,6 @@ model-params: array seq layout
 	done
 
 # ---- sequencer reset test and Liberty leakage ------------------------------
-.PHONY: seqreset leakage
-
 # Left empty, the reset test maps the RTL again in its own run folder.
 SEQRESET_NETLIST ?=
 LEAKAGE_NETLIST  ?= $(SEQ_NETLIST)
@@ -153,7 +151,7 @@ plot-tools:
 	@command -v gnuplot >/dev/null 2>&1 \
 	    || { echo "plots: gnuplot is not installed and could not be installed (Debian package gnuplot-nox)" >&2; exit 1; }
 
-# the wake bench at tt, for the test code and for an all-programmed code
+# the wake bench at POWER_CORNER, for the test code and for an all-programmed code
 POWER_CORNER ?= tt
 
 power-code: array seq layout

@@ -50,40 +50,54 @@ proc model_params::figures {text names} {
 }
 
 # ---- parameter file --------------------------------------------------------
+# A value from one deck's FIGURES, scaled to V, A or ns, and its source, the
+# deck and the measure, as the parameter file names it.
+proc model_params::from {figures deck name {scale 1}} {
+    set value [model_params::value $figures $name $deck]
+    return [list [expr {$value * $scale}] "$deck $name"]
+}
+
 # Each line is a name, its value in V, A or ns, and the run and measure that
 # it came from.
 proc model_params::write {path corner vdd timing decoder header iso seq column cell} {
+    set pg_pct  [model_params::value $header vddr_pg_pct header.sp]
+    set i_weak  [model_params::value $cell i_weak_ua cell.sp]
+    set i_kweak [model_params::value $cell i_keep_weak_ua cell.sp]
+    set slope   [model_params::value $column bl_weak_slope column.sp]
+    set p_seq   [model_params::value $seq p_read_uw seq.sp]
+
     set rows [list \
-        vdd           $vdd                                            "the corner's supply" \
-        t_vddr95      [model_params::value $header t_vddr95_ns header.sp]             "header.sp t_vddr95_ns" \
-        t_vddr_off    [model_params::value $header t_vddr_off_ns header.sp]           "header.sp t_vddr_off_ns" \
-        pg_ratio      [expr {[model_params::value $header vddr_pg_pct header.sp] / 100.0}] "header.sp vddr_pg_pct / 100" \
-        t_clk_kick    [expr {[model_params::value $timing t_clk_kick_ps timing.sp] * 1e-3}] "timing.sp t_clk_kick_ps" \
-        t_clk_wl      [expr {[model_params::value $timing t_clk_wl_ps timing.sp] * 1e-3}]   "timing.sp t_clk_wl_ps" \
-        t_clk_le      [expr {[model_params::value $timing t_clk_le_ps timing.sp] * 1e-3}]   "timing.sp t_clk_le_ps" \
-        t_clk_le_fall [expr {[model_params::value $timing t_clk_le_fall_ps timing.sp] * 1e-3}] "timing.sp t_clk_le_fall_ps" \
-        v_pre         [model_params::value $column bl_wl00 column.sp]                 "column.sp bl_wl00" \
-        step_v        [expr {[model_params::value $column step00_mv column.sp] * 1e-3}] "column.sp step00_mv" \
-        couple        [model_params::value $column couple column.sp]                  "column.sp couple" \
-        t_sense_up    [expr {[model_params::value $column t_sense_up3_ps column.sp] * 1e-3}] "column.sp t_sense_up3_ps" \
-        t_sense_dn    [expr {[model_params::value $column t_sense_dn00_ps column.sp] * 1e-3}] "column.sp t_sense_dn00_ps" \
-        t_latch_up    [expr {[model_params::value $column t_latch_up_ps column.sp] * 1e-3}] "column.sp t_latch_up_ps" \
-        t_latch_dn    [expr {[model_params::value $column t_latch_dn_ps column.sp] * 1e-3}] "column.sp t_latch_dn_ps" \
-        i_cell        [expr {[model_params::value $cell i_cell_ua cell.sp] * 1e-6}]   "cell.sp i_cell_ua" \
-        i_keep        [expr {[model_params::value $cell i_keep_ua cell.sp] * 1e-6}]   "cell.sp i_keep_ua" \
-        i_off         [expr {[model_params::value $cell i_off_na cell.sp] * 1e-9}]    "cell.sp i_off_na" \
-        c_bl          [expr {([model_params::value $cell i_weak_ua cell.sp] - [model_params::value $cell i_keep_weak_ua cell.sp]) * 1e-6 / [model_params::value $column bl_weak_slope column.sp]}] "(cell.sp i_weak_ua - i_keep_weak_ua) / column.sp bl_weak_slope" \
-        t_iso_up      [expr {[model_params::value $iso q_rise_delay_ps iso.sp] * 1e-3}] "iso.sp q_rise_delay_ps" \
-        t_iso_dn      [expr {[model_params::value $iso q_fall_delay_ps iso.sp] * 1e-3}] "iso.sp q_fall_delay_ps" \
-        t_sleep_q     [expr {[model_params::value $iso sleep_to_q_ps iso.sp] * 1e-3}]  "iso.sp sleep_to_q_ps" \
-        i_pd_rail     [expr {[model_params::value $header i_sleep_ua header.sp] * 1e-6}] "header.sp i_sleep_ua" \
-        i_pd_clamp    [expr {[model_params::value $iso i_sleep_ql0_ua iso.sp] * 1e-6}] "iso.sp i_sleep_ql0_ua" \
-        i_pd_seq      [expr {[model_params::value $seq i_pd_ua seq.sp] * 1e-6}]      "seq.sp i_pd_ua" \
-        i_awake       [expr {[model_params::value $header i_awake_pgood_ua header.sp] * 1e-6}] "header.sp i_awake_pgood_ua" \
-        i_read_timing [expr {[model_params::value $timing i_vddr_ua timing.sp] * 1e-6}] "timing.sp i_vddr_ua" \
-        i_read_decoder [expr {[model_params::value $decoder i_vddr_ua decoder.sp] * 1e-6}] "decoder.sp i_vddr_ua" \
-        i_read_column [expr {[model_params::value $column i_column_ua column.sp] * 1e-6}] "column.sp i_column_ua" \
-        i_read_seq    [expr {[model_params::value $seq p_read_uw seq.sp] * 1e-6 / $vdd}] "seq.sp p_read_uw / vdd" \
+        vdd            $vdd                                     "the corner's supply" \
+        t_vddr95       {*}[model_params::from $header  header.sp  t_vddr95_ns] \
+        t_vddr_off     {*}[model_params::from $header  header.sp  t_vddr_off_ns] \
+        pg_ratio       [expr {$pg_pct / 100.0}]                 "header.sp vddr_pg_pct / 100" \
+        t_clk_kick     {*}[model_params::from $timing  timing.sp  t_clk_kick_ps    1e-3] \
+        t_clk_wl       {*}[model_params::from $timing  timing.sp  t_clk_wl_ps      1e-3] \
+        t_clk_le       {*}[model_params::from $timing  timing.sp  t_clk_le_ps      1e-3] \
+        t_clk_le_fall  {*}[model_params::from $timing  timing.sp  t_clk_le_fall_ps 1e-3] \
+        v_pre          {*}[model_params::from $column  column.sp  bl_wl00] \
+        step_v         {*}[model_params::from $column  column.sp  step00_mv        1e-3] \
+        couple         {*}[model_params::from $column  column.sp  couple] \
+        t_sense_up     {*}[model_params::from $column  column.sp  t_sense_up3_ps   1e-3] \
+        t_sense_dn     {*}[model_params::from $column  column.sp  t_sense_dn00_ps  1e-3] \
+        t_latch_up     {*}[model_params::from $column  column.sp  t_latch_up_ps    1e-3] \
+        t_latch_dn     {*}[model_params::from $column  column.sp  t_latch_dn_ps    1e-3] \
+        i_cell         {*}[model_params::from $cell    cell.sp    i_cell_ua        1e-6] \
+        i_keep         {*}[model_params::from $cell    cell.sp    i_keep_ua        1e-6] \
+        i_off          {*}[model_params::from $cell    cell.sp    i_off_na         1e-9] \
+        c_bl           [expr {($i_weak - $i_kweak) * 1e-6 / $slope}] \
+                       "(cell.sp i_weak_ua - i_keep_weak_ua) / column.sp bl_weak_slope" \
+        t_iso_up       {*}[model_params::from $iso     iso.sp     q_rise_delay_ps  1e-3] \
+        t_iso_dn       {*}[model_params::from $iso     iso.sp     q_fall_delay_ps  1e-3] \
+        t_sleep_q      {*}[model_params::from $iso     iso.sp     sleep_to_q_ps    1e-3] \
+        i_pd_rail      {*}[model_params::from $header  header.sp  i_sleep_ua       1e-6] \
+        i_pd_clamp     {*}[model_params::from $iso     iso.sp     i_sleep_ql0_ua   1e-6] \
+        i_pd_seq       {*}[model_params::from $seq     seq.sp     i_pd_ua          1e-6] \
+        i_awake        {*}[model_params::from $header  header.sp  i_awake_pgood_ua 1e-6] \
+        i_read_timing  {*}[model_params::from $timing  timing.sp  i_vddr_ua        1e-6] \
+        i_read_decoder {*}[model_params::from $decoder decoder.sp i_vddr_ua        1e-6] \
+        i_read_column  {*}[model_params::from $column  column.sp  i_column_ua      1e-6] \
+        i_read_seq     [expr {$p_seq * 1e-6 / $vdd}]            "seq.sp p_read_uw / vdd" \
     ]
 
     set handle [open $path w]

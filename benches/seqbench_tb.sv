@@ -166,7 +166,7 @@ module seqbench_tb;
         end
 
         // PD rising after each count of falls, so in every state: reset
-        // release, PG wait, each row and READY. It rises 1 ns wakes_before a
+        // release, PG wait, each row and READY. It rises 1 ns before a
         // fall, the case closest to a word being taken, or mid-way.
         for (int count = 1; count <= 20; count++) begin
             scenario = $sformatf("PD rising %0d falls into a wake", count);
