@@ -18,10 +18,11 @@ VAZB  AZB  0 0
 VKICK KICK 0 0
 VPRE  PRE  0 {vdd}
 VFOOT FOOT 0 {vdd}
+VHOLD HOLD 0 0
 VLE   LE   0 0
 VLEB  LEB  0 {vdd}
 
-XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS agorom_col0
+XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT HOLD LE LEB QL VDDR VSS agorom_col0
 XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 * test currents into the inner nodes

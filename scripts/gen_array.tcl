@@ -24,7 +24,7 @@ for {set row 0} {$row < 16} {incr row} { lappend wordlines WL$row }
 # one column
 proc column {bit words wordlines} {
     set name agorom_col$bit
-    set text ".subckt $name [join $wordlines] AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS\n"
+    set text ".subckt $name [join $wordlines] AZ AZB KICK PRE FOOT HOLD LE LEB QL VDDR VSS\n"
     append text "\n* cells, row 0 nearest the sense amplifier\n"
     for {set row 0} {$row < 16} {incr row} {
         set value [expr {([lindex $words $row] >> $bit) & 1}]
@@ -37,7 +37,7 @@ proc column {bit words wordlines} {
         append text "CBLW BL VSS 3f\n"
     }
     append text "\n* sense and latch\n"
-    append text "XS BL X Y D AZ AZB KICK PRE FOOT VDDR VSS agorom_sense\n"
+    append text "XS BL X Y D AZ AZB KICK PRE FOOT HOLD VDDR VSS agorom_sense\n"
     append text "XL D LE LEB QL VDDR VSS agorom_latch\n"
     append text ".ends $name\n"
     return $text
@@ -65,9 +65,9 @@ for {set bit 1} {$bit < 16} {incr bit} {
 }
 set outputs {}
 for {set bit 0} {$bit < 16} {incr bit} { lappend outputs QL$bit }
-puts $handle "\n.subckt agorom_array [join $wordlines] AZ AZB KICK PRE FOOT LE LEB [join $outputs] VDDR VSS"
+puts $handle "\n.subckt agorom_array [join $wordlines] AZ AZB KICK PRE FOOT HOLD LE LEB [join $outputs] VDDR VSS"
 for {set bit 0} {$bit < 16} {incr bit} {
-    puts $handle [format "XCOL%-2d [join $wordlines] AZ AZB KICK PRE FOOT LE LEB QL%-2d VDDR VSS agorom_col%d" $bit $bit $bit]
+    puts $handle [format "XCOL%-2d [join $wordlines] AZ AZB KICK PRE FOOT HOLD LE LEB QL%-2d VDDR VSS agorom_col%d" $bit $bit $bit]
 }
 puts $handle ".ends agorom_array"
 close $handle

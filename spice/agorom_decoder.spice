@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt agorom_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDR VSS
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDR VSS
 
 * address complements
 XP0 A0B A0 VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two NOR inputs
@@ -44,6 +44,9 @@ XROW12 LOW0 HIGH3 WLEN WL12 VDDR VSS agorom_decoder_row
 XROW13 LOW1 HIGH3 WLEN WL13 VDDR VSS agorom_decoder_row
 XROW14 LOW2 HIGH3 WLEN WL14 VDDR VSS agorom_decoder_row
 XROW15 LOW3 HIGH3 WLEN WL15 VDDR VSS agorom_decoder_row
+
+* replica row, selected on every read
+XROWR  VDDR VDDR WLEN RWL  VDDR VSS agorom_decoder_row
 
 .ends agorom_decoder
 

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * agorom_sense.spice  auto-zeroed trip-point bitline sense
 * ----------------------------------------------------------------------------
-.subckt agorom_sense BL X Y D AZ AZB KICK PRE FOOT VDDR VSS
+.subckt agorom_sense BL X Y D AZ AZB KICK PRE FOOT HOLD VDDR VSS
 
 * pre-charge
 XMPRE VDDR PRE BL VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ BL back up within 2 ns after a 0-read
@@ -20,29 +20,44 @@ XCG5 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCG6 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* sense inverter and footer
-XMP Y X VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives Y up at ss_cold within 1 ns
-XMN Y X F    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the PMOS width, trip near 0.6 V
-XMF F FOOT VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide, keeps the trip point low
+* sense inverter, footer and load
+* The inverter is an NMOS against a long PMOS load whose gate sits on VSS.
+* The load's current moves about 4 times over the corners, where a CMOS
+* inverter at its trip point moves 270 times, so the auto-zero loop still
+* settles in one low half at ss_cold with VDDR at 95%. Every disturbance
+* that a read leaves on X lifts it (the keeper and the pre-charge only
+* source), and the NMOS pulls X back from above with its full current.
+* HOLD turns both loads off once the latch has opened, so a 1-read does not
+* draw the load's current for the rest of the cycle. Y and D then keep their
+* levels on their own capacitance and the stage that pulls them down.
+XML Y  HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 8 uA at ss_cold, 15 uA at tt
+XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.79 V at ss_cold, Y light for a fast 0
+XMF F  FOOT VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the load's current at a few mV
 
 * auto-zero gate
-XTN X AZ  Y VSS  sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ R times C_X under 1 ns at ss_cold, VDDR 95%
-XTP X AZB Y VDDR sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts at the fast corners, trims XTN's charge
+* With X at trip near mid-rail the gate barely conducts at ss_cold, 229 kOhm
+* with VDDR at 95%. While the loop still corrects an error, Y sits the loop
+* gain further from trip than X, so the gate's source is far below X and it
+* conducts well. The bench holds the residual that this leaves.
+XTN X AZ  Y VSS  sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ conducts once Y leaves X, see below
+XTP X AZB Y VDDR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trims XTN's charge
 
 * keeper
 * The long device sits on the supply side with its gate on VSS, so Y drives
 * only the small switch and not 14 fF of long gate. The keeper is held off
 * during auto-zero, because Y then sits at trip and the half-on switch would
-* lift the floating bitline, which drags X through Cc faster than the slow
-* loop at ss_cold can follow.
+* lift the floating bitline.
 XMKL K  VSS VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=4    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 40x the off-cell leakage, a tenth of the cell
 XMKA KA AZ  K    VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, off while AZ is high
 XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum switch
 
-* data, NOR(Y, AZ)
-XNP1 N1 AZ VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ series pair, twice the NMOS
-XNP2 D  Y  N1   VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNN1 D  Y  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold on Y, D falls early in a 0-read
-XNN2 D  AZ VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* data stage
+* A half-size copy of the sense inverter, so its threshold sits within
+* 6 mV of the auto-zeroed trip at every corner. Its footer is off during
+* auto-zero, so D rests high without current and falls once, in a 0-read,
+* as soon as Y rises past trip.
+XDL D  HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load
+XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS
+XDF G  AZB VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ the sense footer's current density
 
 .ends agorom_sense

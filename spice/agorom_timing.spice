@@ -2,107 +2,137 @@
 * agorom_timing.spice  CLK buffer and read phase generator
 * ----------------------------------------------------------------------------
 
-.subckt agorom_timing CLK RDEN AZ AZB KICK PRE WLEN FOOT LE LEB VDDR VSS
+.subckt agorom_timing CLK RDEN RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
+
+* Rising order:  AZ falls, PRE falls, WLEN rises, KICK rises, then LE rises
+*                once the replica column has read its 0 (RD falls).
+* Falling order: LE and WLEN fall, PRE rises, KICK falls, AZ rises.
+* Each step waits for the line before it, sensed after its driver.
 
 * ----------------------------------------------------------------------------
 * clock qualified by RDEN
 * ----------------------------------------------------------------------------
 
-XP1 clock_b     CLK  VDDR        VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ LE driver and read gate
-XP2 clock_b     RDEN VDDR        VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ LE driver and read gate
+XP1 clock_b     CLK  VDDR        VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ five gate inputs
+XP2 clock_b     RDEN VDDR        VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ five gate inputs
 XN1 clock_b     CLK  clock_stack VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, rise is timed
 XN2 clock_stack RDEN VSS         VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, rise is timed
 
-* ----------------------------------------------------------------------------
-* latch enable
-* ----------------------------------------------------------------------------
-
-* LE rises only once AZ is low, because D is forced to 0 while AZ is high
-* and an open latch would pass that 0 onto Q during a read of 1 after 1.
-XP3A le_stack AZ      VDDR     VDDR sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, 16 latches and wire, 30 fF
-XP3B LE       clock_b le_stack VDDR sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, 16 latches and wire, 30 fF
-XN3A LE       clock_b VSS      VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LE falls first at CLK fall
-XN3B LE       AZ      VSS      VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum useful, LE low while AZ is high
-XP4 LEB LE      VDDR VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 latches and wire, 30 fF
-XN4 LEB LE      VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 latches and wire, 30 fF
+XP3 clock_high  clock_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ three gate inputs
+XN3 clock_high  clock_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ three gate inputs
 
 * ----------------------------------------------------------------------------
-* read phase, held until WLEN and LE have fallen
+* AZ and AZB, low from CLK rise until KICK has fallen
 * ----------------------------------------------------------------------------
 
-XP5 wlen_off WLEN VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one gate input
-XN5 wlen_off WLEN VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one gate input
+* read = NAND(clock_b, kick_low)
+XP4 read       clock_b  VDDR       VDDR sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ timed rise, splitter load
+XP5 read       kick_low VDDR       VDDR sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
+XN4 read       clock_b  read_stack VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, splitter load
+XN5 read_stack kick_low VSS        VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, splitter load
 
-XP6 read        clock_b  VDDR        VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ timed rise, splitter load
-XP7 read        wlen_off VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not timed
-XP8 read        LEB      VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not timed
-XN6 read        clock_b  read_stack1 VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ stack of 3, splitter load
-XN7 read_stack1 wlen_off read_stack2 VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ stack of 3, splitter load
-XN8 read_stack2 LEB      VSS         VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ stack of 3, splitter load
+* AZ and AZB matched through an always-on pass gate
+XP6  read_pass VSS  read VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the inverter below
+XN6  read_pass VDDR read VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the inverter below
+XP7  read_b    read VDDR VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ AZB driver gate, 12 fF
+XN7  read_b    read VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ AZB driver gate, 12 fF
 
-* ----------------------------------------------------------------------------
-* AZ and AZB, matched through an always-on pass gate
-* ----------------------------------------------------------------------------
-
-XP9  read_pass VSS  read VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the inverter below
-XN9  read_pass VDDR read VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the inverter below
-XP10 read_b    read VDDR VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ AZB driver gate, 12 fF
-XN10 read_b    read VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ AZB driver gate, 12 fF
-
-XP11 AZ  read_pass VDDR VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 16 x 3 fF and wire, 63 fF
-XN11 AZ  read_pass VSS  VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 16 x 3 fF and wire, 63 fF
-XP12 AZB read_b    VDDR VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 16 x 2 fF and wire, 42 fF
-XN12 AZB read_b    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 16 x 2 fF and wire, 42 fF
+XP8 AZ  read_pass VDDR VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 17 x 6 fF and wire, 120 fF
+XN8 AZ  read_pass VSS  VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 17 x 6 fF and wire, 120 fF
+XP9 AZB read_b    VDDR VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 17 x 4.5 fF and wire, 85 fF
+XN9 AZB read_b    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 x 4.5 fF and wire, 85 fF
 
 * ----------------------------------------------------------------------------
-* PRE follows AZ
+* PRE, off from AZ low until WLEN has fallen
 * ----------------------------------------------------------------------------
 
-XP13 pre_b   AZ    VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ slow on purpose, AZ to PRE gap
-XN13 pre_b   AZ    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PRE driver gate
-XP14 PRE     pre_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 16 x 1.5 fF and wire, 34 fF
-XN14 PRE     pre_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ 16 x 1.5 fF and wire, 34 fF
-XP15 pre_low PRE   VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trip below half, PRE to WLEN gap
-XN15 pre_low PRE   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ trip below half, PRE to WLEN gap
+* pre_hold = NOR(clock_high, WLEN), high once CLK and WLEN are both low
+XP10 pre_hold_a clock_high VDDR       VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ series pair
+XP11 pre_hold   WLEN       pre_hold_a VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ series pair
+XN10 pre_hold   clock_high VSS        VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XN11 pre_hold   WLEN       VSS        VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+
+* pre_off = NOR(AZ, pre_hold)
+XP12 pre_off_a pre_hold VDDR      VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series pair, timed rise
+XP13 pre_off   AZ       pre_off_a VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series pair, timed rise
+XN12 pre_off   pre_hold VSS       VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PRE driver gate
+XN13 pre_off   AZ       VSS       VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PRE driver gate
+
+XP14 PRE     pre_off VDDR VDDR sky130_fd_pr__pfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 17 x 1.5 fF and wire, 36 fF
+XN14 PRE     pre_off VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ 17 x 1.5 fF and wire, 36 fF
+XP15 pre_low PRE     VDDR VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ trip above half, PRE to KICK fall gap
+XN15 pre_low PRE     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trip above half, PRE to KICK fall gap
 
 * ----------------------------------------------------------------------------
-* KICK, high unless both AZ and PRE are high
+* WLEN, while CLK is high and PRE is off
 * ----------------------------------------------------------------------------
 
-XP16 kick_set   AZ       VDDR       VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ timed rise, predriver gate
-XP17 kick_set   PRE      VDDR       VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ not timed
-XN16 kick_set   AZ       kick_stack VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pair, not timed
-XN17 kick_stack PRE      VSS        VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pair, not timed
-XP18 kick_b     kick_set VDDR       VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ KICK driver gate, 40 fF
-XN18 kick_b     kick_set VSS        VSS  sky130_fd_pr__nfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ KICK driver gate, 40 fF
-XP19 KICK       kick_b   VDDR       VDDR sky130_fd_pr__pfet_01v8 W=16   L=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58  $ 16 Ck and wire, 207 fF
-XN19 KICK       kick_b   VSS        VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 16 Ck and wire, 207 fF
+* WLEN takes pre_off, the input of the PRE driver, rather than the PRE line,
+* which saves two stages. The word line is still four stages behind PRE.
+XP16 wlen_b     clock_high VDDR       VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ not timed
+XP17 wlen_b     pre_off    VDDR       VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ not timed
+XN16 wlen_b     pre_off    wlen_stack VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pair, pre_off arrives last
+XN17 wlen_stack clock_high VSS        VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pair, WLEN driver gate
+XP18 WLEN       wlen_b     VDDR       VDDR sky130_fd_pr__pfet_01v8 W=8    L=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 17 row gates and wire, 60 fF
+XN18 WLEN       wlen_b     VSS        VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 17 row gates and wire, 60 fF
 
 * ----------------------------------------------------------------------------
-* WLEN, after KICK high and PRE low
+* KICK, set by WLEN, held until PRE is back high
 * ----------------------------------------------------------------------------
 
-XP20 kick_low  KICK     VDDR VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ trip above half, KICK to WLEN gap
-XN20 kick_low  KICK     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trip above half, KICK to WLEN gap
-XP21 kick_high kick_low VDDR VDDR sky130_fd_pr__pfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ one gate input
-XN21 kick_high kick_low VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ one gate input
+* In a 0-read the cell has begun to pull the bitline when the step lands,
+* so X never rises far above trip there and Y does not swing the wrong way.
 
-XP22 wlen_b      LE        VDDR        VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ WLEN fall follows LE
-XP23 wlen_b      kick_high VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ not timed
-XP24 wlen_b      pre_low   VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ not timed
-XN22 wlen_b      kick_high wlen_stack1 VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ stack of 3, WLEN driver gate
-XN23 wlen_stack1 pre_low   wlen_stack2 VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ stack of 3, WLEN driver gate
-XN24 wlen_stack2 LE        VSS         VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ stack of 3, WLEN driver gate
-XP25 WLEN        wlen_b    VDDR        VDDR sky130_fd_pr__pfet_01v8 W=6    L=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 16 row gates and wire, 55 fF
-XN25 WLEN        wlen_b    VSS         VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 16 row gates and wire, 55 fF
+* kick_set_b = OAI21(pre_low; WLEN, kick_state)
+XP19 kick_set_b pre_low    VDDR         VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ one inverter input
+XP20 kick_mid   WLEN       VDDR         VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pair
+XP21 kick_set_b kick_state kick_mid     VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pair
+XN19 kick_set_b pre_low    kick_stack   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series with the pair below
+XN20 kick_stack WLEN       VSS          VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ parallel pair
+XN21 kick_stack kick_state VSS          VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ parallel pair
+
+XP22 kick_state kick_set_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=1.5  L=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ predriver and hold input
+XN22 kick_state kick_set_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22  as=0.22  pd=1.94  ps=1.94   $ predriver and hold input
+XP23 kick_b     kick_state VDDR VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ KICK driver gate, 40 fF
+XN23 kick_b     kick_state VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ KICK driver gate, 40 fF
+XP24 KICK       kick_b     VDDR VDDR sky130_fd_pr__pfet_01v8 W=16   L=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 17 Ck and wire, 220 fF
+XN24 KICK       kick_b     VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17 Ck and wire, 220 fF
+
+XP25 kick_low KICK VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trip below half, KICK to AZ gap
+XN25 kick_low KICK VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ trip below half, KICK to AZ gap
+
+* ----------------------------------------------------------------------------
+* latch enable, from the replica column's 0
+* ----------------------------------------------------------------------------
+
+* The latch opens only once the replica, whose bitline is heavier than any
+* column's, has read its programmed cell. RD is pulled up only by the data
+* stage's weak load, so it drives one small inverter.
+XP26 rd_b     RD         VDDR     VDDR sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ timed rise, LEB driver gate
+XN26 rd_b     RD         VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
+
+* LEB = NAND(clock_high, rd_b), then LE. A 0 enters the latch through its
+* gate's PMOS, so LEB leads.
+XP27 LEB      clock_high VDDR     VDDR sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ LEB rises first at CLK fall
+XP28 LEB      rd_b       VDDR     VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ not timed
+XN27 LEB      rd_b       leb_mid  VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ series pair, 16 latches, LE driver and wire, 36 fF
+XN28 leb_mid  clock_high VSS      VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ series pair, 16 latches, LE driver and wire, 36 fF
+XP29 LE       LEB        VDDR     VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ timed rise, 16 latches and wire, 30 fF
+XN29 LE       LEB        VSS      VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 16 latches and wire, 30 fF
+
+* HOLD follows LE and turns the sense loads off
+XP30 hold_b LE     VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ HOLD driver gate
+XN30 hold_b LE     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ HOLD driver gate
+XP31 HOLD   hold_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 34 load gates and wire, 140 fF
+XN31 HOLD   hold_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ loads back on within 0.5 ns of CLK fall
 
 * ----------------------------------------------------------------------------
 * footer enable
 * ----------------------------------------------------------------------------
 
-XP26 foot_b RDEN   VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ FOOT driver gate
-XN26 foot_b RDEN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ FOOT driver gate
-XP27 FOOT   foot_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ 16 footers and wire, 42 fF
-XN27 FOOT   foot_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 16 footers and wire, 42 fF
+XP32 foot_b RDEN   VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ FOOT driver gate
+XN32 foot_b RDEN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ FOOT driver gate
+XP33 FOOT   foot_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ 17 footers and wire, 60 fF
+XN33 FOOT   foot_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 17 footers and wire, 60 fF
 
 .ends agorom_timing

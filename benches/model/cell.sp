@@ -26,9 +26,9 @@ XOFF VSS BLOFF VSS agorom_cell_p
 * keeper on, at both levels: X high holds Y low, auto-zero off
 VBLK BLK 0 {vbl}
 VX   XK  0 {vdd}
-XSENSE BLK XK YK DK VSS VDDR VSS VSS VDDR VDDR VSS agorom_sense
+XSENSE BLK XK YK DK VSS VDDR VSS VSS VDDR VSS VDDR VSS agorom_sense
 VBLKW BLKW 0 {vblw}
-XSENSEW BLKW XK YKW DKW VSS VDDR VSS VSS VDDR VDDR VSS agorom_sense
+XSENSEW BLKW XK YKW DKW VSS VDDR VSS VSS VDDR VSS VDDR VSS agorom_sense
 
 .control
 set num_threads=1

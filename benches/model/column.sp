@@ -34,7 +34,7 @@ VWL4 WL4 0 pwl(0 0 50.85n 0 51.00n {vdd} 60.35n {vdd} 60.50n 0
 + 110.85n 0 111.00n {0.55*vdd} 120.35n {0.55*vdd} 120.50n 0)
 
 * ---- column ----------------------------------------------------------------
-XCOL 0 0 0 0 WL4 WL5 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT LE LEB QL VDDR VSS agorom_col0
+XCOL 0 0 0 0 WL4 WL5 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT HOLD LE LEB QL VDDR VSS agorom_col0
 XLQL QL VSS VSS VDDR VDDR NQL sky130_fd_sc_hd__inv_1
 
 .control
