@@ -1,6 +1,6 @@
 agorom access time of the core
 * ----------------------------------------------------------------------------
-* access.sp            CLK rise to Q0 over the four transitions
+* access.sp            CLK rise to Q over the worst read histories
 * ----------------------------------------------------------------------------
 .include $ROOT/spice/agorom_array.spice
 .include $ROOT/spice/agorom_core.spice
@@ -10,20 +10,28 @@ VDD   VDD   0 {vdd}
 VHOST VHOST 0 {vdd}
 VSS   VSS   0 0
 
-* 50 MHz CLK
-VCLK CLKS 0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* 50 MHz CLK, rising at 30 ns and every 20 ns after
+VCLK CLKS 0 pulse(0 {vdd} 29.9n 200p 200p 9.8n 20n)
 RCLK CLKS CLK 50
 
-* rows 4, 5, 5, 4, 4: bit 0 goes 0, 1, 1, 0, 0. A moves 1 ns after CLK falls.
+* rows by cycle: 5 5 - - 0 1 2 3 4 0 1 5 5 4 5
+* Bit 0 reads 1 and 1, then RDEN is low for two cycles, so the sense is off
+* and X and Y rise to VDDR. The first read after RDEN is a 0 after a 1, and
+* seven 0s follow it, the last a 0 after six 0s. Then a 1 after seven 0s, a
+* 1 after a 1, a 0 after a 1 and a 1 after a 0. RDEN and A move 1 ns after
+* a CLK fall, as the sequencer's flops move them.
 VSLEEP SLEEPS 0 0
 RSLEEP SLEEPS SLEEP 50
-VRDEN RDENS 0 {vdd}
+VRDEN RDENS 0 pwl(0 0 20.5n 0 20.7n {vdd} 61n {vdd} 61.2n 0 101n 0 101.2n {vdd})
 RRDEN RDENS RDEN 50
-VA0 A0S 0 pwl(0 0 21n 0 21.2n {vdd} 61n {vdd} 61.2n 0)
+VA0 A0S 0 pwl(0 {vdd} 101n {vdd} 101.2n 0 121n 0 121.2n {vdd} 141n {vdd} 141.2n 0
++ 161n 0 161.2n {vdd} 181n {vdd} 181.2n 0 221n 0 221.2n {vdd} 281n {vdd} 281.2n 0
++ 301n 0 301.2n {vdd})
 RA0 A0S A0 50
-VA1 A1S 0 0
+VA1 A1S 0 pwl(0 0 141n 0 141.2n {vdd} 181n {vdd} 181.2n 0)
 RA1 A1S A1 50
-VA2 A2S 0 {vdd}
+VA2 A2S 0 pwl(0 {vdd} 101n {vdd} 101.2n 0 181n 0 181.2n {vdd} 201n {vdd} 201.2n 0
++ 241n 0 241.2n {vdd})
 RA2 A2S A2 50
 VA3 A3S 0 0
 RA3 A3S A3 50
@@ -53,29 +61,41 @@ XLPG PG VSS VSS VHOST VHOST NPG sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q0) v(a0) v(a1) v(a2) v(a3) v(xcore.vddr) v(xcore.az) v(xcore.wl5)
+save v(clk) v(rden) v(a0) v(a1) v(a2) v(a3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xcore.vddr) v(xcore.kick) v(xcore.wlen) v(xcore.wl0)
 + v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl)
-tran 20p 110n
+tran 20p 325n
+meas tran supply find v(xcore.vddr) at=25n
+let half = supply / 2
 
-* step and bitline at the 1-read of row 5 (second cycle)
-meas tran t_az when v(xcore.az)=0.9 fall=2
-meas tran t_wl when v(xcore.wl5)=0.9 rise=1
-meas tran x_az find v(xcore.xarr.xcol0.x) at=t_az
-meas tran x_wl find v(xcore.xarr.xcol0.x) at=t_wl
-meas tran vddr_wl find v(xcore.vddr) at=t_wl
-let step_mv = 1e3 * (x_wl - x_az)
-let t_clk_wl_ns = 1e9 * (t_wl - 30n)
+* step in the 1 after a 1 (cycle rising at 270 ns), X before KICK against
+* X settled 0.3 ns after KICK reaches 90%
+let kick_high = 0.9 * supply
+meas tran t_wlen when v(xcore.wlen)=$&half rise=1 td=270n
+meas tran t_kick when v(xcore.kick)=$&kick_high rise=1 td=270n
+let t_after = t_kick + 0.3n
+meas tran x_before find v(xcore.xarr.xcol0.x) at=t_wlen
+meas tran x_after  find v(xcore.xarr.xcol0.x) at=$&t_after
+let step_mv = 1e3 * (x_after - x_before)
+
+* CLK to the word line, first read after RDEN (cycle rising at 110 ns)
+meas tran t_clk when v(clk)=$&half rise=1 td=105n
+meas tran t_wl  when v(xcore.wl0)=$&half rise=1 td=105n
+let t_clk_wl_ns = 1e9 * (t_wl - t_clk)
 print step_mv t_clk_wl_ns
 
-* bitline excursions over the run, against VDDR and VSS
-meas tran bl_max max v(xcore.xarr.xcol0.bl) from=5n to=110n
-meas tran bl_min min v(xcore.xarr.xcol0.bl) from=5n to=110n
-let bl_over_mv = 1e3 * (bl_max - vddr_wl)
+* bitline excursions while reading, against VDDR and VSS
+meas tran bl_max max v(xcore.xarr.xcol0.bl) from=30n to=325n
+meas tran bl_min min v(xcore.xarr.xcol0.bl) from=30n to=325n
+let bl_over_mv = 1e3 * (bl_max - supply)
 let bl_under_mv = -1e3 * bl_min
 print bl_over_mv bl_under_mv
 
-* Q0 for the post script
-linearize v(clk) v(q0) v(a0) v(a1) v(a2) v(a3)
-wrdata access.dat v(clk) v(q0) v(a0) v(a1) v(a2) v(a3)
+* outputs for the post script
+linearize v(clk) v(rden) v(a0) v(a1) v(a2) v(a3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata access.dat v(clk) v(rden) v(a0) v(a1) v(a2) v(a3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

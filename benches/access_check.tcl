@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# access_check.tcl  access time of Q0 from the access bench
+# access_check.tcl  access time and single move of Q
 # ----------------------------------------------------------------------------
 # Usage: tclsh benches/access_check.tcl [DATA] [CODE]
 # DATA defaults to $SIGNOFF_DIR/access.dat, CODE to rom/code.hex.
@@ -11,46 +11,101 @@ source [file join $root scripts rom.tcl]
 
 set datafile [wave::data_file $argv access.dat]
 set code [rom::words [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root rom code.hex]}]]
-wave::read $datafile {clk q0 a0 a1 a2 a3}
+set outputs {}
+for {set bit 0} {$bit < 16} {incr bit} { lappend outputs q$bit }
+wave::read $datafile [concat clk rden a0 a1 a2 a3 $outputs]
 
 set vdd [wave::maximum clk]
 if {$vdd < 1.0} { wave::fail "CLK never reaches a logic high ($vdd V)" }
 set half  [expr {$vdd / 2.0}]
 set rises [wave::crossings clk rise $half]
 set falls [wave::crossings clk fall $half]
+set end   [wave::last_time]
 
-# ---- one read a cycle ------------------------------------------------------
-# The first cycle only auto-zeros from power-up, so it is not timed. Each
-# later read is timed from CLK rise to Q0 settling within 10% of the value
-# that its row holds, which Q0 must show at the CLK fall.
-set worst  ""
-set timed  0
+proc ns {t} { return [format %.2f [expr {$t * 1e9}]] }
+
+# ---- reads -----------------------------------------------------------------
+# A read is a CLK rise with RDEN high. Every read must show its word at the
+# CLK fall. Bit 0 is timed from CLK rise to Q0 within 10% of its final value
+# in every read that has a read before it. Any bit that keeps its value
+# from the read before must keep Q within 10% of VDD of its rail until the
+# next CLK rise.
 set previous ""
+set first    0
+set zeros    0
+set timed    0
+set worst    ""
+set wrong    ""
+set held     0
+array set transition {}
 foreach rise $rises {
     set fall ""
     foreach candidate $falls {
         if {$candidate > $rise} { set fall $candidate; break }
     }
     if {$fall eq ""} break
+    set next $end
+    foreach candidate $rises {
+        if {$candidate > $rise} { set next $candidate; break }
+    }
+
+    set enabled [wave::level [wave::sample rden $rise] $vdd]
+    if {$enabled < 0} { wave::fail "RDEN between levels at [ns $rise] ns" }
+    if {!$enabled} { set first 1; continue }
 
     set row 0
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [wave::level [wave::sample a$bit $rise] $vdd]
-        if {$level < 0} { wave::fail "A$bit between levels at [format %.2f [expr {$rise * 1e9}]] ns" }
+        if {$level < 0} { wave::fail "A$bit between levels at [ns $rise] ns" }
         incr row [expr {$level << $bit}]
     }
-    set expected [expr {[lindex $code $row] & 1}]
-    if {[wave::level [wave::sample q0 $fall] $vdd] != $expected} {
-        wave::fail "row $row read wrong at [format %.2f [expr {$fall * 1e9}]] ns"
+    set word [lindex $code $row]
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set expected [expr {($word >> $bit) & 1}]
+        if {[wave::level [wave::sample q$bit $fall] $vdd] != $expected} {
+            wave::fail "row $row read wrong on Q$bit at [ns $fall] ns"
+        }
     }
 
+    set value [expr {$word & 1}]
     if {$previous ne ""} {
-        set access [expr {([wave::settled q0 $expected $rise $fall $vdd] - $rise) * 1e9}]
-        puts [format "t_access_%d%d_ns = %.3f" $previous $expected $access]
+        set access [expr {([wave::settled q0 $value $rise $fall $vdd] - $rise) * 1e9}]
+        set key [expr {$previous & 1}]$value
+        if {![info exists transition($key)] || $access > $transition($key)} { set transition($key) $access }
+        if {$first && (![info exists first_worst] || $access > $first_worst)} { set first_worst $access }
+        if {$value == 0 && $zeros > 0 && (![info exists run] || $zeros >= $run)} {
+            set run $zeros
+            set run_access $access
+        }
         if {$worst eq "" || $access > $worst} { set worst $access }
         incr timed
+
+        for {set bit 0} {$bit < 16} {incr bit} {
+            set expected [expr {($word >> $bit) & 1}]
+            if {(($previous >> $bit) & 1) != $expected} continue
+            if {$expected} {
+                set away [expr {100.0 * ($vdd - [wave::extreme min q$bit $rise $next]) / $vdd}]
+            } else {
+                set away [expr {100.0 * [wave::extreme max q$bit $rise $next] / $vdd}]
+            }
+            if {$wrong eq "" || $away > $wrong} { set wrong $away }
+            incr held
+        }
     }
-    set previous $expected
+    set zeros [expr {$value ? 0 : $zeros + 1}]
+    set previous $word
+    set first 0
 }
 if {$timed < 4} { wave::fail "only $timed reads timed, 4 expected" }
+if {$held == 0} { wave::fail "no bit kept its value from one read to the next" }
+
+foreach key [lsort [array names transition]] {
+    puts [format "t_access_%s_ns = %.3f" $key $transition($key)]
+}
+if {[info exists first_worst]} { puts [format "t_first_ns = %.3f" $first_worst] }
+if {[info exists run]} {
+    puts "zero_run = $run"
+    puts [format "t_zero_run_ns = %.3f" $run_access]
+}
+puts [format "q_wrong_pct = %.2f" $wrong]
 puts [format "t_access_ns = %.3f" $worst]

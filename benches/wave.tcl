@@ -140,3 +140,18 @@ proc wave::settled {name expected from to supply} {
     if {$v1 == $v0} { return $t1 }
     return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
 }
+
+# extreme of NAME over samples in [FROM, TO), with the ends interpolated;
+# KIND is max or min
+proc wave::extreme {kind name from to} {
+    variable count
+    set result [sample $name $from]
+    set result [expr {$kind eq "max" ? max($result, [sample $name $to]) : min($result, [sample $name $to])}]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [value time $i]
+        if {$t < $from || $t >= $to} continue
+        set v [value $name $i]
+        set result [expr {$kind eq "max" ? max($result, $v) : min($result, $v)}]
+    }
+    return $result
+}
