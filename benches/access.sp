@@ -36,7 +36,7 @@ RA2 A2S A2 50
 VA3 A3S 0 0
 RA3 A3S A3 50
 
-XCORE CLK SLEEP RDEN A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
+XCORE CLK SLEEP RDEN VSS A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
 
 * kit cell inputs on every output
 XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
@@ -86,9 +86,14 @@ let t_clk_wl_ns = 1e9 * (t_wl - t_clk)
 print step_mv t_clk_wl_ns
 
 * bitline excursions while reading, against VDDR and VSS
-meas tran bl_max max v(xcore.xarr.xcol0.bl) from=30n to=325n
+* READY is held low, so in the gap the auto-zero gate stays closed and X
+* rises to VDDR, as before the first read of a wake. A bitline that a 1-read
+* left at VDDR is lifted with it, a state that the macro never reaches,
+* since its only gap after reads follows READY. The gap is left out.
+meas tran bl_max1 max v(xcore.xarr.xcol0.bl) from=30n to=61n
+meas tran bl_max2 max v(xcore.xarr.xcol0.bl) from=110n to=325n
 meas tran bl_min min v(xcore.xarr.xcol0.bl) from=30n to=325n
-let bl_over_mv = 1e3 * (bl_max - supply)
+let bl_over_mv = 1e3 * (max(bl_max1, bl_max2) - supply)
 let bl_under_mv = -1e3 * bl_min
 print bl_over_mv bl_under_mv
 

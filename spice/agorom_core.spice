@@ -1,14 +1,14 @@
 * ----------------------------------------------------------------------------
 * agorom_core.spice    switched core, header and output clamps
 * ----------------------------------------------------------------------------
-.subckt agorom_core CLK SLEEP RDEN A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+.subckt agorom_core CLK SLEEP RDEN READY A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * power
 XHDR SLEEP VDD VDDR VSS agorom_header
 XPG  VDDR PG VDD VSS agorom_pgood
 
 * read phases and word lines
-XTIM CLK RDEN RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
+XTIM CLK RDEN READY RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDR VSS agorom_decoder
 
 * array

@@ -2,7 +2,7 @@
 * agorom_timing.spice  CLK buffer and read phase generator
 * ----------------------------------------------------------------------------
 
-.subckt agorom_timing CLK RDEN RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
+.subckt agorom_timing CLK RDEN READY RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
 
 * Rising order:  AZ falls, PRE falls, WLEN rises, KICK rises, then LE rises
 *                once the replica column has read its 0 (RD falls).
@@ -25,11 +25,21 @@ XN3 clock_high  clock_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 
 * AZ and AZB, low from CLK rise until KICK has fallen
 * ----------------------------------------------------------------------------
 
-* read = NAND(clock_b, kick_low)
-XP4 read       clock_b  VDDR       VDDR sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ timed rise, splitter load
-XP5 read       kick_low VDDR       VDDR sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
-XN4 read       clock_b  read_stack VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, splitter load
-XN5 read_stack kick_low VSS        VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pair, splitter load
+* After READY the auto-zero gate stays open, so X keeps its level while the
+* sense is off. Closed, it would let the load pull X to VDDR, and Cc would
+* lift a bitline left at VDDR by a 1-read up to 0.56 V above the rail
+* (ff_hot). Before the first read, at a wake, it stays closed, so X starts
+* from VDDR, where the sense recovers fastest.
+XP3R ready_b READY VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, not timed
+XN3R ready_b READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, not timed
+
+* read = NAND(clock_b, kick_low, ready_b)
+XP4 read        clock_b  VDDR        VDDR sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ timed rise, splitter load
+XP5 read        kick_low VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
+XP5R read       ready_b  VDDR        VDDR sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
+XN4 read        clock_b  read_stack  VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stack of 3, splitter load
+XN5 read_stack  kick_low read_stack2 VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stack of 3, splitter load
+XN5R read_stack2 ready_b VSS         VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stack of 3, splitter load
 
 * AZ and AZB matched through an always-on pass gate
 XP6  read_pass VSS  read VDDR sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the inverter below

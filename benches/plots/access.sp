@@ -28,7 +28,7 @@ RA2 A2S A2 50
 VA3 A3S 0 0
 RA3 A3S A3 50
 
-XCORE CLK SLEEP RDEN A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
+XCORE CLK SLEEP RDEN VSS A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
 
 * kit cell inputs on every output
 XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
