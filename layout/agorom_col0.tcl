@@ -14,28 +14,29 @@ array set size {
     XCC         {c    6     6}
     XCK         {c    2     2}
     XCG         {c    2     2}
-    XMP         {p    0.84  0.25}
-    XMN         {n    0.42  0.25}
-    XMF         {n    1.0   0.15}
-    XTN         {n    4.0   0.15}
-    XTP         {p    2.0   0.15}
+    XML         {p    0.42  0.7}
+    XMN         {n    2.0   0.15}
+    XMF         {n    2.0   0.15}
+    XTN         {n    3.0   0.15}
+    XTP         {p    1.0   0.15}
     XMKL        {p    0.42  4.0}
     XMKA        {p    0.42  0.15}
     XMKS        {p    0.42  0.15}
-    XNP1        {p    0.84  0.15}
-    XNP2        {p    0.84  0.15}
-    XNN1        {n    1.0   0.15}
-    XNN2        {n    0.42  0.15}
-    XL.XTN      {n    0.42  0.15}
-    XL.XTP      {p    0.42  0.15}
+    XDL         {p    0.42  1.4}
+    XDN         {n    1.0   0.15}
+    XDF         {n    1.0   0.15}
+    XL.XBP      {p    1.0   0.15}
+    XL.XBN      {n    0.5   0.15}
+    XL.XTN      {n    0.84  0.15}
+    XL.XTP      {p    0.84  0.15}
     XL.XIP      {p    0.42  0.15}
     XL.XIN      {n    0.42  0.15}
     XL.XFP1     {p    0.42  0.15}
     XL.XFP2     {p    0.42  0.15}
     XL.XFN2     {n    0.42  0.15}
     XL.XFN1     {n    0.42  0.15}
-    XL.XOP      {p    0.84  0.15}
-    XL.XON      {n    0.42  0.15}
+    XL.XOP      {p    1.26  0.15}
+    XL.XON      {n    0.84  0.15}
 }
 set cell_size {0.42 0.15}
 set slice_width 8.0
@@ -181,15 +182,74 @@ proc tap {kind x y} {
 proc open_drain {parameters} { return [sky130::getbox] }
 
 # ---- floor plan ------------------------------------------------------------
+proc half {name} { return [expr {[lindex $::size($name) 1] / 2.0}] }
+# half the diffusion across the gate, and the contact rows either side
+proc ends {name} { return [expr {[lindex $::size($name) 2] / 2.0 + 0.29}] }
+proc side {name} { return [expr {[lindex $::size($name) 2] / 2.0 + 0.145}] }
+
+# device rows, bottom up
+set track_y(VSS.latch)  1.0
+set track_y(LE)         [expr {$track_y(VSS.latch) + [half XL.XTN] + 0.275}]
+set track_y(LEB)        [expr {$track_y(LE) + 0.55}]
+set track_y(VDDR.latch) [expr {$track_y(LEB) + [half XL.XTP] + 0.32}]
+set latch_top           [expr {$track_y(VDDR.latch) + [half XL.XBP] + 0.5}]
+
+set data_y              [expr {$latch_top + 0.34 + [half XDN]}]
+set track_y(VSS.data)   [expr {$data_y - 0.275}]
+set track_y(AZB)        [expr {$data_y + [half XDN] + 0.275}]
+set track_y(HOLD)       [expr {($track_y(VSS.data) + $track_y(AZB)) / 2.0}]
+set dl_y                [expr {$track_y(HOLD) - [half XDL] - 0.32}]
+set ml_y                [expr {$track_y(HOLD) + 0.65 + [half XML] + 0.32}]
+
+# XDN's gate contact sits under XTP, which clears it by the 0.235 um that a
+# poly contact needs from P diffusion (more than the well spacing asks).
+set tp_y                [expr {$track_y(AZB) + 0.085 + 0.235 + [ends XTP]}]
+set tn_y                [expr {$tp_y + [ends XTP] + 0.18 + 0.34 + [ends XTN]}]
+set mn_y                [expr {$tn_y + [ends XTN] + 0.27 + [ends XMN]}]
+set mf_y                [expr {$mn_y + [ends XMN] + 0.27 + [ends XMF]}]
+set track_y(FOOT)       [expr {($mn_y + $mf_y) / 2.0}]
+set track_y(VSS.sense)  [expr {$mf_y + [side XMF]}]
+set track_y(AZ)         [expr {$track_y(VSS.sense) + 0.42}]
+
+set track_y(VDDR.keep)  [expr {$mf_y + [ends XMF] + 0.34 + 0.5 + [half XMKL]}]
+set keep_top            [expr {$track_y(VDDR.keep) + [half XMKS] + 0.31}]
+set track_y(VDDR.pre)   [expr {$keep_top + 0.34 + [half XMPRE]}]
+set track_y(PRE)        [expr {$track_y(VDDR.pre) + [half XMPRE] + 0.275}]
+
+# columns
+# The gate devices share their right ends, and Y rises straight into the
+# keeper switch's gate contact.
+set tg_left     1.9
+set tn_x        [expr {$tg_left + [half XTN]}]
+set tp_x        [expr {$tg_left + 2 * [half XTN] - [half XTP]}]
+set tg_right    [expr {$tg_left + 2 * [half XTN]}]
+set mn_x        [expr {$tg_left + [half XMN]}]
+set mn_right    [expr {$tg_left + 2 * [half XMN]}]
+set drop_x      [expr {$mn_x - [half XMN] - 0.275}]
+set dn_x        4.55
+set df_x        [expr {$dn_x - 1.0}]
+set edge 0.4
+foreach name {XMKL XMKA XMKS} {
+    set keep_x($name) [expr {$edge + [ends $name]}]
+    set edge [expr {$edge + 2 * [ends $name] + 0.27}]
+}
+set y_x         $keep_x(XMKS)
+set ml_x        [expr {$y_x + [side XML]}]
+set vddr_x      [expr {$y_x + 2 * [side XML]}]
+set dl_x        [expr {$vddr_x - [side XDL]}]
+set well_x      [expr {$tg_right + 0.4}]
+
 # The MIM stack runs from stack_y up: four Cg on one joined bottom plate, Ck,
 # four more Cg, then Cc with its tab at the top. The generator
 # draws a unit as a w + 1.86 by l + 0.4 um metal3 plate, the cap 0.73 um left
 # of its centre. Units on one plate sit 0.84 um apart; unrelated plates keep
 # 1.14 um of metal3 between them, which puts each cap 1.34 um from them.
+# The stack hangs from the pre-charge gate line, so the cell rows keep their
+# place against Ck and Cc whatever the device rows below need.
 lassign $size(XCG) kind unit_w unit_l
 if {$size(XCK) ne $size(XCG)} { error "Ck must equal a Cg unit" }
 lassign $size(XCC) kind cc_w cc_l
-set stack_y     2.0
+set stack_y     [expr {$track_y(PRE) - 10.05}]
 set unit_x      5.0
 set unit_h      [expr {$unit_l + 0.4}]
 set unit_pitch  [expr {$unit_l + 0.84}]
@@ -205,6 +265,7 @@ set ck_y        [expr {$group_a + $group_h + $unit_gap}]
 set group_b     [expr {$ck_y + $unit_h + $unit_gap}]
 set cc_y        [expr {$group_b + $group_h + $unit_gap}]
 set cc_top      [expr {$cc_y + 0.2 + $cc_w}]
+set track_y(KICK) [expr {$ck_y + $unit_h / 2.0}]
 
 # ---- capacitors ------------------------------------------------------------
 set unit 0
@@ -224,184 +285,152 @@ lassign $strap_x sx1 sx2
 rect metal4 $sx1 [expr {$group_a + 0.4}] $sx2 [expr {$cc_y + 1.0}]
 
 # ---- horizontal tracks -----------------------------------------------------
-# Every track crosses the slice from edge to edge on metal2. Track heights
-# follow from the device rows below them.
+# Every track crosses the slice from edge to edge on metal2.
 proc track {y {width 0.26}} {
     set h [expr {$width / 2.0}]
     rect metal2 0 [expr {$y - $h}] $::slice_width [expr {$y + $h}]
 }
 
-proc half {name} { return [expr {[lindex $::size($name) 1] / 2.0}] }
-
-set track_y(VSS.latch)  1.0
-set track_y(LE)         [expr {$track_y(VSS.latch) + [half XL.XTN] + 0.275}]
-set track_y(LEB)        [expr {$track_y(LE) + 0.55}]
-set track_y(VDDR.latch) [expr {$track_y(LEB) + [half XL.XTP] + 0.32}]
-set s_y                 [expr {$track_y(VDDR.latch) + [half XL.XIP] + 0.32}]
-set d_y                 [expr {$s_y + 0.325}]
-set track_y(VDDR.nor)   [expr {$d_y + 0.21 + [half XNP1]}]
-set nor_top             [expr {$track_y(VDDR.nor) + [half XNP1]}]
-set nor_base            [expr {$nor_top + 0.31 + 0.34}]
-set track_y(FOOT)       [expr {$nor_base - 0.275}]
-set track_y(VSS.nor)    [expr {$nor_base + [half XNN2]}]
-set track_y(AZ)         [expr {$track_y(VSS.nor) + [half XNN2] + 0.275}]
-set yn5                 [expr {max($track_y(AZ) + 1.25, $nor_base + 2 * [half XNN1] + 0.945,
-                                   $nor_base + 2 * [half XMF] + 0.6)}]
-set yp6                 [expr {$yn5 + 1.25}]
-set track_y(AZB)        [expr {$yp6 + 0.8}]
-set track_y(VDDR.keep)  [expr {$track_y(AZB) + 0.96}]
-set track_y(VSS.keep)   [expr {$track_y(VDDR.keep) - [half XMKL] - 0.32}]
-set keep_top            [expr {$track_y(VDDR.keep) + [half XMKS] + 0.31}]
-set track_y(VDDR.pre)   [expr {$keep_top + 0.34 + [half XMPRE]}]
-set track_y(PRE)        [expr {$track_y(VDDR.pre) + [half XMPRE] + 0.275}]
-set track_y(KICK)       [expr {$ck_y + $unit_h / 2.0}]
 foreach name [array names track_y] {
-    track $track_y($name) [expr {$name in {VSS.latch VDDR.latch VDDR.nor VSS.nor VDDR.keep VDDR.pre} ? 0.4 : 0.26}]
+    track $track_y($name) [expr {$name in {VSS.latch VDDR.latch VDDR.keep VDDR.pre} ? 0.4 : 0.26}]
 }
 
 # ---- latch -----------------------------------------------------------------
-# Two rows, NMOS under PMOS, one column for each gate pair. Sources sit under
-# the rails and take a via straight up.
-set latch_x {0.9 2.2 3.5 4.8 6.1}
-lassign $latch_x x1 x2 x3 x4 x5
+# Two rows, NMOS under PMOS, one column for each gate pair: the input
+# inverter on the right under the data stage, the output driver on the left.
+# Sources sit under the rails and take a via straight up.
+set latch_x {6.65 5.45 4.15 2.95 1.75 0.55}
+lassign $latch_x xb x1 x2 x3 x4 x5
 set yn $track_y(VSS.latch)
 set yp $track_y(VDDR.latch)
 
-dev XL.XTN  $x1 $yn 0        {botc 0}
-dev XL.XFN2 $x2 $yn 0        {botc 0}
-dev XL.XFN1 $x3 $yn 0        {botc 0}
-dev XL.XIN  $x4 $yn 0        {botc 0}
-dev XL.XON  $x5 $yn {mirror} {botc 0}
-dev XL.XTP  $x1 $yp 0        {topc 0}
-dev XL.XFP2 $x2 $yp 0        {topc 0}
-dev XL.XFP1 $x3 $yp 0        {topc 0}
+dev XL.XBN  $xb $yn 0 {botc 0}
+dev XL.XTN  $x1 $yn 0 {botc 0}
+dev XL.XFN2 $x2 $yn 0 {botc 0}
+dev XL.XFN1 $x3 $yn 0 {botc 0}
+dev XL.XIN  $x4 $yn 0 {botc 0}
+dev XL.XON  $x5 $yn 0 {botc 0}
+dev XL.XBP  $xb $yp 0
+dev XL.XTP  $x1 $yp 0 {topc 0}
+dev XL.XFP2 $x2 $yp 0 {topc 0}
+dev XL.XFP1 $x3 $yp 0 {topc 0}
 dev XL.XIP  $x4 $yp 0
-dev XL.XOP  $x5 $yp {mirror} {topc 0}
+dev XL.XOP  $x5 $yp 0 {topc 0}
 
 # shared diffusion nets
-foreach {a b} {XL.XTN XL.XFN2  XL.XFN2 XL.XFN1  XL.XTP XL.XFP2  XL.XFP2 XL.XFP1} {
-    wire locali 0.17 {*}[pin $a s] [lindex [pin $b d] 0] [lindex [pin $b d] 1]
-}
-foreach {a b} {XL.XIN XL.XON  XL.XIP XL.XOP} {
-    wire locali 0.17 {*}[pin $a s] [lindex [pin $b s] 0] [lindex [pin $b s] 1]
+foreach {a b} {XBN XTN  XTN XFN2  XFN2 XFN1  XIN XON  XBP XTP  XTP XFP2  XFP2 XFP1  XIP XOP} {
+    wire locali 0.17 {*}[pin XL.$a d] {*}[pin XL.$b s]
 }
 
 # rails
-foreach name {XL.XFN1 XL.XIN XL.XFP1 XL.XIP} { sd_via {*}[pin $name s] }
+foreach name {XBN XBP} { sd_via {*}[pin XL.$name s] }
+foreach name {XFN1 XFP1 XIN XIP} { sd_via {*}[pin XL.$name d] }
 
 # clocks: LE to XTN and XFP2, LEB to XTP and XFN2
 gate_via {*}[pin XL.XTN gt]
 gate_via {*}[pin XL.XTP gb]
 lassign [pin XL.XFN2 gt] gx gy
-wire locali 0.17 [expr {$gx - 0.25}] $gy $gx $gy
-li_m1 [expr {$gx - 0.25}] $gy
-wire metal1 0.14 [expr {$gx - 0.25}] $gy [expr {$gx - 0.25}] $track_y(LEB)
-track_via [expr {$gx - 0.25}] $track_y(LEB)
-lassign [pin XL.XFP2 gb] gx gy
 wire locali 0.17 $gx $gy [expr {$gx + 0.25}] $gy
 li_m1 [expr {$gx + 0.25}] $gy
-wire metal1 0.14 [expr {$gx + 0.25}] $gy [expr {$gx + 0.25}] $track_y(LE)
-track_via [expr {$gx + 0.25}] $track_y(LE)
+wire metal1 0.14 [expr {$gx + 0.25}] $gy [expr {$gx + 0.25}] $track_y(LEB)
+track_via [expr {$gx + 0.25}] $track_y(LEB)
+lassign [pin XL.XFP2 gb] gx gy
+wire locali 0.17 [expr {$gx - 0.25}] $gy $gx $gy
+li_m1 [expr {$gx - 0.25}] $gy
+wire metal1 0.14 [expr {$gx - 0.25}] $gy [expr {$gx - 0.25}] $track_y(LE)
+track_via [expr {$gx - 0.25}] $track_y(LE)
 
 # gate pairs, joined in poly and local interconnect
-foreach {n p} {XL.XFN1 XL.XFP1  XL.XIN XL.XIP  XL.XON XL.XOP} {
-    lassign [pin $n gt] gx gy
-    set py [lindex [pin $p gb] 1]
+foreach {n p} {XBN XBP  XFN1 XFP1  XIN XIP  XON XOP} {
+    lassign [pin XL.$n gt] gx gy
+    set py [lindex [pin XL.$p gb] 1]
     rect poly [expr {$gx - 0.165}] $gy [expr {$gx + 0.165}] $py
     wire locali 0.17 $gx $gy $gx $py
 }
 
-# S: both shared diffusions, then over the PMOS row to the inverter gate
+# S: both shared diffusions, over the PMOS row to the storage inverter, and
+# across in local interconnect to the output driver
 set mid [expr {($x1 + $x2) / 2.0}]
-li_m1 $mid $yn
-li_m1 $mid $yp
+lassign [pin XL.XTN d] sx
+lassign [pin XL.XFN2 s] tx
+foreach y [list $yn $yp] { wire metal1 0.23 $tx $y $sx $y }
 wire metal1 0.14 $mid $yn $mid $yp
-lassign [pin XL.XFP2 d] sx sy
 lassign [pin XL.XIP gt] ix iy
-wire metal1 0.23 $sx $sy $sx $iy
-wire metal1 0.14 $sx $iy $ix $iy
+wire metal1 0.23 $tx $yp $tx $iy
+wire metal1 0.14 $tx $iy $ix $iy
 li_m1 $ix $iy
+set joint_y [lindex [pin XL.XOP gb] 1]
+wire locali 0.17 $x5 $joint_y $x4 $joint_y
 
-# SB: inverter drains to both gate pairs
+# SB: storage inverter drains to the feedback gates
+lassign [pin XL.XIN s] bx
 set sb_y [expr {($track_y(LE) + $track_y(LEB)) / 2.0}]
-lassign [pin XL.XIN d] bx by
-wire metal1 0.23 $bx $by $bx $yp
-wire metal1 0.14 $x3 $sb_y $x5 $sb_y
+wire metal1 0.23 $bx $yn $bx $yp
+wire metal1 0.14 $bx $sb_y $x3 $sb_y
 li_m1 $x3 $sb_y
-li_m1 $x5 $sb_y
+
+# DB: input inverter drains, joined across the clock lines
+lassign [pin XL.XBN d] bx
+wire metal1 0.23 $bx $yn $bx $yp
 
 # QL: output drains, then down to the bottom edge
-lassign [pin XL.XON d] qx qy
-set ql_x [expr {$qx + 0.38}]
-wire metal1 0.23 $qx $yn $ql_x $yn
-wire metal1 0.23 $ql_x $yn $ql_x $yp
-wire metal1 0.23 $qx $yp $ql_x $yp
-rect metal1 [expr {$qx - 0.115}] 0 [expr {$qx + 0.115}] $yn
+lassign [pin XL.XON d] qx
+rect metal1 [expr {$qx - 0.115}] 0 [expr {$qx + 0.115}] $yp
 
-# D: latch input column on the left edge
-set d_x 0.45
-foreach name {XL.XTN XL.XTP} {
-    lassign [pin $name d] dx dy
-    wire metal1 0.23 $d_x $dy $dx $dy
+# ---- data stage ------------------------------------------------------------
+# XDN and XDF in series under the gate devices. The two HOLD loads sit in the
+# right-hand well, gate lines facing, with XML's drain on the Y riser.
+dev XDF $df_x $data_y 0 {botc 0}
+dev XDN $dn_x $data_y 0 {botc 0}
+dev XDL $dl_x $dl_y 0 {botc 0}
+dev XML $ml_x $ml_y 0 {topc 0}
+
+wire locali 0.17 {*}[pin XDF s] {*}[pin XDN d]
+sd_via [lindex [pin XDF d] 0] $track_y(VSS.data)
+gate_via {*}[pin XDF gt]
+
+# HOLD: both gate contacts joined in local interconnect, one via to the track
+set hold_x [expr {$ml_x + 0.1}]
+wire locali 0.17 $hold_x $track_y(HOLD) $hold_x [lindex [pin XML gb] 1]
+gate_via [expr {$ml_x - 0.2}] $track_y(HOLD)
+
+# VDDR: both load sources down to the latch's well tap
+wire metal1 0.23 $vddr_x $ml_y $vddr_x $yp
+
+# D: XDN's drain across to XDL's, then down to the input inverter's gate
+lassign [pin XDN s] nx
+lassign [pin XDL d] lx
+lassign [pin XL.XBP gt] dx dy
+wire metal1 0.23 $nx $dl_y $lx $dl_y
+wire metal1 0.14 $lx $dl_y $lx $dy
+wire metal1 0.14 $lx $dy $dx $dy
+li_m1 $dx $dy
+
+# ---- sense core ------------------------------------------------------------
+# XTP, XTN, XMN and XMF lie on their sides, one above the other, with their
+# contact rows facing: X between XTP and XTN, Y between XTN and XMN, F between
+# XMN and XMF. X meets the drop at the left end of XTN and XMN's gate, and Y
+# closes around the right end, so nothing but X runs through the X region.
+dev XTP $tp_x $tp_y 90  {botc 0}
+dev XTN $tn_x $tn_y 90  {botc 0}
+dev XMN $mn_x $mn_y 270 {botc 0}
+dev XMF $mn_x $mf_y 90  {botc 0}
+
+# facing rows filled in metal1
+set x_bot [expr {$tp_y + [side XTP]}]
+set x_top [expr {$tn_y - [side XTN]}]
+rect metal1 [expr {$tp_x - [half XTP]}] [expr {$x_bot - 0.115}] $tg_right [expr {$x_top + 0.115}]
+foreach {lower upper} [list $tn_y $mn_y $mn_y $mf_y] {
+    rect metal1 $tg_left [expr {$lower + [side XMN] - 0.115}] $mn_right [expr {$upper - [side XMN] + 0.115}]
 }
-wire metal1 0.23 $d_x $yn $d_x $d_y
 
-# ---- NOR and footer ----------------------------------------------------------
-# NOR(Y, AZ): PMOS pair in series under the parallel NMOS pair. The NMOS
-# gate contacts face down and are joined to the PMOS gates in poly.
-set nor_x 2.0
-set yp3 $track_y(VDDR.nor)
-dev XNP1 $nor_x $yp3 {mirror} {topc 0 botc 0}
-dev XNP2 [expr {$nor_x + 1.0}] $yp3 {mirror} {topc 0 botc 0}
-dev XNN2 $nor_x [expr {$nor_base + [half XNN2]}] {mirror}
-dev XNN1 [expr {$nor_x + 1.0}] [expr {$nor_base + [half XNN1]}] 0
-dev XMF  0.75 [expr {$nor_base + [half XMF]}] 0 {topc 0}
-
-wire locali 0.17 {*}[pin XNP1 d] [lindex [pin XNP2 s] 0] $yp3
-sd_via {*}[pin XNP1 s]
-foreach {p n} {XNP1 XNN2  XNP2 XNN1} {
-    set gx [lindex [pin $p gt] 0]
-    rect poly [expr {$gx - 0.075}] [expr {$nor_top + 0.1}] [expr {$gx + 0.075}] [expr {$nor_base - 0.3}]
-}
-gate_via {*}[pin XMF gb]
-gate_via {*}[pin XNN2 gt]
-foreach name {XMF XNN2 XNN1} { sd_via [lindex [pin $name s] 0] $track_y(VSS.nor) }
-
-# D from the PMOS drain down to the latch and up to the NMOS drains
-lassign [pin XNP2 d] dx dy
-wire metal1 0.23 $dx $d_y $dx $track_y(FOOT)
-wire metal1 0.14 $d_x $d_y $dx $d_y
-lassign [pin XNN1 d] nx ny
-wire metal1 0.14 $dx $track_y(FOOT) $nx $track_y(FOOT)
-wire metal1 0.23 $nx $track_y(FOOT) $nx $ny
-wire locali 0.17 {*}[pin XNN2 d] $nx [lindex [pin XNN2 d] 1]
-
-# ---- inverter and auto-zero gate ---------------------------------------------
-# The gate devices lie on their side with X on the facing contact rows, the
-# inverter at their left end and the X drop between the two. Y closes around
-# the right end, so nothing but X itself runs through the X region.
-set tg_left 1.75
-set xtn_w [lindex $size(XTN) 1]
-set xtp_w [lindex $size(XTP) 1]
-dev XTN [expr {$tg_left + $xtn_w / 2.0}] $yn5 90 {botc 0}
-dev XTP [expr {$tg_left + $xtp_w / 2.0}] $yp6 90 {botc 0}
-set inv_x 0.75
-dev XMN $inv_x [expr {$yn5 + 0.1}] {mirror} {botc 0}
-dev XMP $inv_x [expr {$yp6 + 0.135}] {mirror} {topc 0 botc 0}
-set joint [expr {[lindex [pin XMN gt] 1] + 0.165}]
-rect poly [expr {$inv_x - 0.125}] [expr {$joint - 0.05}] [expr {$inv_x + 0.125}] [expr {$joint + 0.14}]
-
-# X: contact rows, inverter gate, and the drop to the strap
-set x_top [lindex [pin XTP s] 1]
-set x_bot [lindex [pin XTN d] 1]
-rect metal1 $tg_left $x_bot [expr {$tg_left + $xtp_w}] $x_top
-set drop_x 1.6
-set drop_y [lindex [pin XMN gt] 1]
-rect locali [expr {$inv_x - 0.165}] [expr {$drop_y - 0.085}] [expr {$drop_x + 0.085}] [expr {$drop_y + 0.085}]
+# X: drop to metal4 at the left end, and up to XMN's gate
+set drop_y $x_top
 li_m1 $drop_x $drop_y
 rect metal1 [expr {$drop_x - 0.16}] [expr {$drop_y - 0.16}] $tg_left [expr {$drop_y + 0.16}]
 cut $drop_x $drop_y {metal1 0.16 0.16 metal2 0.185 0.185 metal3 0.2 0.3 metal4 0.25 0.25
                      via1 0.13 0.13 via2 0.14 0.14 via3 0.16 0.16}
+wire locali 0.17 $drop_x $drop_y $drop_x [lindex [pin XMN gt] 1]
 # The spur meets the strap halfway between two top plates.
 set spur_y $drop_y
 for {set k 0} {$k < 3} {incr k} {
@@ -411,64 +440,51 @@ for {set k 0} {$k < 3} {incr k} {
 wire metal4 0.3 $drop_x $drop_y $drop_x $spur_y
 wire metal4 0.3 $drop_x $spur_y [lindex $strap_x 0] $spur_y
 
-# Y: inverter drains to the far contact rows, closed on the right
-lassign [pin XMP d] px py
-set y_top [lindex [pin XTP d] 1]
-set y_bot [lindex [pin XTN s] 1]
-set y_x 6.4
-wire metal1 0.23 $px $y_top $tg_left $y_top
-wire metal1 0.23 $px $y_bot $px [lindex [pin XMN d] 1]
-wire metal1 0.23 $px $y_bot $tg_left $y_bot
-wire metal1 0.23 [expr {$tg_left + $xtp_w}] $y_top $y_x $y_top
-wire metal1 0.23 [expr {$tg_left + $xtn_w}] $y_bot $y_x $y_bot
+# Y: outer rows of XTP and XTN out to the riser, and down to XDN's gate
+set y_bot [expr {$tp_y - [side XTP]}]
+set y_top [expr {$tn_y + [side XTN]}]
+set keep_gate_y [expr {$track_y(VDDR.keep) - [half XMKS] - 0.32}]
+wire metal1 0.23 [expr {$tp_x + [half XTP]}] $y_bot $y_x $y_bot
+wire metal1 0.23 $tg_right $y_top $y_x $y_top
+wire metal1 0.14 $y_x $ml_y $y_x $keep_gate_y
+lassign [pin XDN gt] gx gy
+li_m1 $gx $gy
+wire metal1 0.14 $gx $gy $gx $y_bot
 
-# F: inverter source down to the footer
-lassign [pin XMF d] fx fy
-lassign [pin XMN s] sx sy
-rect metal1 [expr {$sx - 0.115}] $fy [expr {$fx + 0.115}] $sy
+# footer gate and source
+set foot_x [expr {$mn_right + 0.7}]
+lassign [pin XMF gt] gx gy
+wire locali 0.17 $gx $gy $foot_x $gy
+wire locali 0.17 $foot_x $gy $foot_x $track_y(FOOT)
+gate_via $foot_x $track_y(FOOT)
+foreach x [list [expr {$mn_x - 0.7}] $mn_x [expr {$mn_x + 0.7}]] {
+    track_via $x $track_y(VSS.sense)
+}
 
-# gate clocks: AZ below, AZB above
-lassign [pin XTN gt] gx gy
-wire locali 0.17 $gx $gy $gx $track_y(AZ)
-gate_via $gx $track_y(AZ)
+# gate clocks: AZB below XTP, AZ from XTN up to the track and the keeper
 lassign [pin XTP gt] gx gy
 wire locali 0.17 $gx $gy $gx $track_y(AZB)
 gate_via $gx $track_y(AZB)
+lassign [pin XTN gt] ax ay
+wire locali 0.17 $ax $ay $ax $keep_gate_y
+wire locali 0.17 $ax $keep_gate_y $keep_x(XMKA) $keep_gate_y
+gate_via $ax $track_y(AZ)
 
 # ---- keeper and pre-charge -------------------------------------------------
 # Keeper chain in one PMOS row from the left edge: long device, AZ switch,
-# Y switch, with the bitline on the last contact.
+# Y switch, with the bitline on the last contact. The long device's gate
+# drops in local interconnect onto the footer's source row.
 set yp7 $track_y(VDDR.keep)
 set bl_x [expr {$cell_x - 0.22}]
-set edge 0.4
 foreach name {XMKL XMKA XMKS} {
-    set half_length [expr {[lindex $size($name) 2] / 2.0 + 0.29}]
-    dev $name [expr {$edge + $half_length}] $yp7 {mirror} {topc 0}
-    set edge [expr {$edge + 2 * $half_length + 0.27}]
+    dev $name $keep_x($name) $yp7 {mirror} {topc 0}
 }
 wire locali 0.17 {*}[pin XMKL d] [lindex [pin XMKA s] 0] $yp7
 wire locali 0.17 {*}[pin XMKA d] [lindex [pin XMKS s] 0] $yp7
-gate_via {*}[pin XMKL gb]
 sd_via {*}[pin XMKL s]
-lassign [pin XMP s] sx sy
-wire metal1 0.23 $sx $sy $sx $yp7
-wire metal1 0.23 $sx $yp7 [lindex [pin XMKL s] 0] $yp7
-
-# AZ for the keeper switch rises in local interconnect beside the right end
-# of XTN, clear of X and under the Y return.
-lassign [pin XTN gt] ax ay
-lassign [pin XMKA gb] gx gy
-wire locali 0.17 $ax $ay $ax $gy
-wire locali 0.17 $ax $gy $gx $gy
-
-# Y up to the keeper switch gate, down to the NOR
-lassign [pin XMKS gb] gx gy
-li_m1 $gx $gy
-wire metal1 0.14 $gx $gy $y_x $gy
-lassign [pin XNN1 gt] nx ny
-wire metal1 0.14 $y_x $ny $y_x $gy
-li_m1 $nx $ny
-wire metal1 0.14 $nx $ny $y_x $ny
+lassign [pin XMKL gb] gx gy
+wire locali 0.17 $gx $gy $gx $track_y(VSS.sense)
+li_m1 $y_x $keep_gate_y
 
 dev XMPRE [expr {$bl_x - 0.22}] $track_y(VDDR.pre) 0 {botc 0}
 sd_via {*}[pin XMPRE d]
@@ -529,12 +545,13 @@ for {set row 0} {$row < 16} {incr row} {
 }
 wire metal1 0.23 $vss_x $cell_row(0) $vss_x $cell_row(15)
 
-# ---- wells, taps and supply straps -------------------------------------------
-rect nwell 0 [expr {$track_y(LEB) - 0.4}] $slice_width [expr {$nor_top + 0.31}]
-rect nwell 0 [expr {$yn5 + 0.705}] $slice_width $keep_top
-set tap_x 7.5
-foreach {kind name} {p VSS.latch  n VDDR.latch  n VDDR.nor  p VSS.nor  n VDDR.keep} {
-    tap $kind $tap_x $track_y($name)
+# ---- wells, taps and supply straps -----------------------------------------
+# one well: latch PMOS row, right-hand column, keeper row
+rect nwell 0 [expr {$track_y(LEB) - 0.4}] $slice_width $latch_top
+rect nwell $well_x $latch_top $slice_width [expr {$yp7 - [half XMKL] - 0.5}]
+rect nwell 0 [expr {$yp7 - [half XMKL] - 0.5}] $slice_width $keep_top
+foreach {kind x name} [list p $vddr_x VSS.latch  n $vddr_x VDDR.latch  p 2.3 VSS.data  n 7.5 VDDR.keep] {
+    tap $kind $x $track_y($name)
 }
 
 # Vertical straps on metal3 in the left lane join the rails; they stay 1.34 um
@@ -564,11 +581,11 @@ foreach row [lsort -integer [array names cell_row]] {
 set track_y(VSS.cells) $y
 track $track_y(VSS.cells) 0.26
 sd_via $vss_x $track_y(VSS.cells)
-rect metal3 [lindex $vss_strap 0] $track_y(VSS.keep) [lindex $vss_strap 1] [expr {$track_y(VSS.cells) + 0.2}]
+rect metal3 [lindex $vss_strap 0] $track_y(VSS.sense) [lindex $vss_strap 1] [expr {$track_y(VSS.cells) + 0.2}]
 via2 [expr ([join $vss_strap +]) / 2.0] $track_y(VSS.cells)
 
 set tab_x [expr {$unit_x + 0.75}]
-foreach y [list $track_y(VSS.nor) $track_y(VSS.keep) $track_y(VSS.cells) $track_y(KICK)] {
+foreach y [list $track_y(VSS.data) $track_y(VSS.sense) $track_y(VSS.cells) $track_y(KICK)] {
     via2 $tab_x $y
 }
 
@@ -579,7 +596,7 @@ foreach row {4 12} {
     cut [expr {$cell_x + 1.35}] $y {psd 0.205 0.205 psc 0.085 0.085 locali 0.085 0.165}
 }
 
-# ---- labels and ports -------------------------------------------------------
+# ---- labels and ports ------------------------------------------------------
 proc mark {name layer x y {index 0}} {
     box values [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
     label $name c $layer
@@ -590,16 +607,16 @@ set index 0
 for {set row 0} {$row < 16} {incr row} {
     mark WL$row metal2 0.2 [expr {$cell_row($row) + $gate_up}] [incr index]
 }
-foreach name {AZ AZB KICK PRE FOOT LE LEB} {
+foreach name {AZ AZB KICK PRE FOOT HOLD LE LEB} {
     mark $name metal2 0.2 $track_y($name) [incr index]
 }
-mark QL metal1 [lindex [pin XL.XON d] 0] 0.1 [incr index]
+mark QL metal1 $qx 0.1 [incr index]
 mark VDDR metal2 0.2 $track_y(VDDR.latch) [incr index]
 mark VSS metal2 0.2 $track_y(VSS.latch) [incr index]
 mark BL metal1 $bl_x [expr {$cell_row(0) - 0.6}]
 mark X metal4 [expr {([lindex $strap_x 0] + [lindex $strap_x 1]) / 2.0}] [expr {$ck_y - 0.5}]
-mark Y metal1 $y_x [expr {$spur_y}]
-mark D metal1 $d_x [expr {$track_y(LEB) + 0.25}]
+mark Y metal1 $y_x $mn_y
+mark D metal1 $lx [expr {($dl_y + $dy) / 2.0}]
 
 # ---- output ----------------------------------------------------------------
 select top cell
