@@ -18,7 +18,7 @@ CLAZB  AZB  VSS 60f   $ 15 x 1.5 fF gate PMOS, 15 x 1.5 fF data footer, wire
 CLKICK KICK VSS 150f
 CLPRE  PRE  VSS 28f
 CLFOOT FOOT VSS 50f   $ 15 x 3 fF footer, wire
-CLHOLD HOLD VSS 125f  $ 15 x 7.5 fF of load gates, wire
+CLHOLD HOLD VSS 30f   $ 15 x 1.2 fF of switch gates, wire
 CLLE   LE   VSS 28f
 CLLEB  LEB  VSS 28f
 CLWL0  WL0  VSS 21f

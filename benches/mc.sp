@@ -5,6 +5,8 @@ agorom mismatch read of column 0
 .include $ROOT/spice/agorom_timing.spice
 .include $ROOT/spice/agorom_decoder.spice
 .include $ROOT/spice/agorom_replica.spice
+.include $ROOT/spice/agorom_sense.spice
+.include $ROOT/spice/agorom_cell_p.spice
 .include $ROOT/benches/column_fixture.spice
 
 * supplies

@@ -74,7 +74,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(a0) v(a1) v(a2) v(a3) v(qv) v(ready) i(vdd)
 + v(xdut.rden) v(xdut.xcore.vddr) v(xdut.xcore.az)
-+ v(xdut.xcore.wl0) v(xdut.xcore.wl2) v(xdut.xcore.wl5) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
++ v(xdut.xcore.kick)
 + v(xdut.xcore.xarr.xcol0.x) v(xdut.xcore.xarr.xcol1.x)
 
 * The step is bounded at 200 ps. Against 50 ps it moved the wake-up time by
@@ -111,20 +111,28 @@ meas tran i_vdd_low min i(vdd) from=$&t_pd to=$&t_az
 let inrush_ma = -1e3 * i_vdd_low
 print inrush_ma
 
-* Decision margins, X when the word line rises minus the settled trip.
-* Column 1 reads 1 first and 1 after two 1s (rows 0 and 2), and column 0
-* reads its lone 1 after five 0s (row 5). The read after the long low half
-* is row 14 or 15, as the number of edges to RDEN decides, and gives the step.
-meas tran t_row0  when v(xdut.xcore.wl0)=$&half rise=1
-meas tran t_row2  when v(xdut.xcore.wl2)=$&half rise=1
-meas tran t_row5  when v(xdut.xcore.wl5)=$&half rise=1
-let late_rows = v(xdut.xcore.wl14) + v(xdut.xcore.wl15)
-meas tran t_settled when late_rows=$&half rise=1 td=729.8n
-meas tran x1_row0   find v(xdut.xcore.xarr.xcol1.x) at=t_row0
-meas tran x1_row2   find v(xdut.xcore.xarr.xcol1.x) at=t_row2
-meas tran x0_row5   find v(xdut.xcore.xarr.xcol0.x) at=t_row5
-meas tran x0_settled find v(xdut.xcore.xarr.xcol0.x) at=t_settled
-let step_mv       = 1e3 * (x0_settled - trip0)
+* Decision margins, X 0.2 ns after KICK reaches 90% minus the settled trip.
+* KICK rises once a read, so its first, third and sixth rises are rows 0, 2
+* and 5. Column 1 reads 1 first and 1 after two 1s (rows 0 and 2), and
+* column 0 reads its lone 1 after five 0s (row 5). The read after the long
+* low half (row 14 or 15, as the number of edges to RDEN decides) gives the
+* step on column 1, where both rows hold a 1, against X before KICK.
+let kick_high = 0.9 * supply
+meas tran t_row0 when v(xdut.xcore.kick)=$&kick_high rise=1
+meas tran t_row2 when v(xdut.xcore.kick)=$&kick_high rise=3
+meas tran t_row5 when v(xdut.xcore.kick)=$&kick_high rise=6
+meas tran t_settled when v(xdut.xcore.kick)=$&kick_high rise=1 td=729.8n
+meas tran t_kick_start when v(xdut.xcore.kick)=0.05 rise=1 td=729.8n
+let t_row0_after = t_row0 + 0.2n
+let t_row2_after = t_row2 + 0.2n
+let t_row5_after = t_row5 + 0.2n
+let t_settled_after = t_settled + 0.2n
+meas tran x1_row0    find v(xdut.xcore.xarr.xcol1.x) at=$&t_row0_after
+meas tran x1_row2    find v(xdut.xcore.xarr.xcol1.x) at=$&t_row2_after
+meas tran x0_row5    find v(xdut.xcore.xarr.xcol0.x) at=$&t_row5_after
+meas tran x1_settled find v(xdut.xcore.xarr.xcol1.x) at=$&t_settled_after
+meas tran x1_before  find v(xdut.xcore.xarr.xcol1.x) at=t_kick_start
+let step_mv       = 1e3 * (x1_settled - x1_before)
 let dm_first_mv   = 1e3 * (x1_row0 - trip1)
 let dm_after0_mv  = 1e3 * (x0_row5 - trip0)
 let dm_after11_mv = 1e3 * (x1_row2 - trip1)

@@ -27,10 +27,13 @@ XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * settles in one low half at ss_cold with VDDR at 95%. Every disturbance
 * that a read leaves on X lifts it (the keeper and the pre-charge only
 * source), and the NMOS pulls X back from above with its full current.
-* HOLD turns both loads off once the latch has opened, so a 1-read does not
-* draw the load's current for the rest of the cycle. Y and D then keep their
-* levels on their own capacitance and the stage that pulls them down.
-XML Y  HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 8 uA at ss_cold, 15 uA at tt
+* HOLD opens a short switch above each load once the latch has opened, so a
+* 1-read does not draw the load's current for the rest of the cycle. Y and
+* D then keep their levels on their own capacitance and the stage that pulls
+* them down. The switch is short so that little charge reaches Y or D when
+* it opens; a long load switched by its own gate lifted D 0.4 V above VDDR.
+XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a small part of the load's drop
+XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 8 uA at ss_cold, 15 uA at tt
 XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.79 V at ss_cold, Y light for a fast 0
 XMF F  FOOT VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the load's current at a few mV
 
@@ -56,7 +59,8 @@ XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 * 6 mV of the auto-zeroed trip at every corner. Its footer is off during
 * auto-zero, so D rests high without current and falls once, in a 0-read,
 * as soon as Y rises past trip.
-XDL D  HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load
+XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, as XMLS
+XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load
 XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS
 XDF G  AZB VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ the sense footer's current density
 

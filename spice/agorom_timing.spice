@@ -130,11 +130,11 @@ XN28 leb_mid  clock_high VSS      VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0
 XP29 LE       LEB        VDDR     VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ timed rise, 16 latches and wire, 30 fF
 XN29 LE       LEB        VSS      VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 16 latches and wire, 30 fF
 
-* HOLD follows LE and turns the sense loads off
+* HOLD follows LE and switches the sense loads off
 XP30 hold_b LE     VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ HOLD driver gate
 XN30 hold_b LE     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ HOLD driver gate
-XP31 HOLD   hold_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 34 load gates and wire, 140 fF
-XN31 HOLD   hold_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ loads back on within 0.5 ns of CLK fall
+XP31 HOLD   hold_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ 34 switch gates and wire, 40 fF
+XN31 HOLD   hold_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ loads back on within 0.5 ns of CLK fall
 
 * ----------------------------------------------------------------------------
 * footer enable

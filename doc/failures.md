@@ -195,3 +195,76 @@ file, which sets `ng_nomodcheck`, ngspice stops on that cell's hvt PMOS at ss ("
 negative", "Pclm = -0.19 is not positive"), so the current is an artefact of a kit model bin. It is
 far below the 2 uA limit, which binds at ff_hot, and no change was made. The datasheet names it
 beside the model's figure.
+
+## 21 Read that depended on its history
+
+With the column drawn, a run of 0s built up a residual on X at ss_cold, because each 0-read's
+pre-charge lifted the bitline by about 0.9 V during auto-zero and Cc carried 0.4 V of that onto X.
+The CMOS sense inverter carried 0.155 uA at its trip point at ss_cold and 62 nA with VDDR at
+1.539 V, against 4.7 uA at tt and 17 uA at ff_hot (one-device runs of the inverter with its
+footer), so its loop had a time constant near 25 ns and removed a third of the lift in one low
+half. In a column run with the timing block and the decoder (schematic, ss_cold, 1.62 V), X sat
+70 mV to 92 mV above trip at every AZ fall of a run of 0s, against a step of 160 mV. Widening the
+inverter cannot help, because its current at trip moves 270 times over the corners and the read
+power at tt would follow it.
+
+The inverter became an NMOS against a long PMOS load whose gate sits on a phase line, so its
+current at trip moves only about 4 times over the corners (8 uA at ss_cold, 16 uA at tt). Every
+disturbance that a read leaves on X lifts it, since the keeper and the pre-charge only source,
+and the NMOS pulls X back from above with its full current. In the same run X then sat within
+6 mV of trip at every AZ fall, first read and VDDR at 1.539 V included.
+
+## 22 0-read slowed by the kick
+
+With the new inverter, a 0-read first saw X lifted by the whole step before the cell pulled the
+bitline, so the NMOS drove Y to VSS, and the load then took 1.3 ns to bring Y back up past trip
+(column run with ideal phases, ss_cold, D at 1.85 ns after CLK). KICK is now set by WLEN, so in a
+0-read the cell has begun to pull the bitline when the step lands and Y barely moves the wrong way.
+D then fell at 1.18 ns in the same run. The step is taken 0.2 ns after KICK reaches 90%.
+
+## 23 Weak data output against the latch
+
+The data stage pulls D up only through its long load. At ff_hot, when LE opened on a 1 after a 0,
+the latch node still held the 0 and shared its charge with D, which fell from 1.74 V to 0.71 V
+and took about 0.4 ns to recover (column run, schematic). The latch now has an input inverter, so
+D drives one small gate, and its output driver takes the latch node itself, which keeps the
+stage count from LE to QL at one inverter.
+
+## 24 Read power of the new inverter
+
+The load draws its current whenever the NMOS conducts, through the auto-zero and the whole of a
+1-read. The first cut read at 0.65 mW at tt (wake bench, schematic). A phase line, HOLD, which
+follows LE, now turns both loads off once the latch has opened, and the same run gave 0.497 mW.
+
+## 25 Bitline lifted above the rail while idle
+
+With RDEN low the footer is off and the load pulls Y, and through the closed auto-zero gate X, to
+VDDR. Cc then lifts a bitline that a 1-read left at VDDR. In a column run with two cycles of RDEN
+low after two 1-reads the bitline reached 1.96 V at ss_cold (1.62 V) and 2.54 V at ff_hot
+(1.98 V). A first fix kept the gate open whenever RDEN was low, which left X floating at about
+0.4 V after a wake at ss_cold, below trip, and the load took longer than the low half to lift it:
+the first read after the wake decided on X 47 mV below trip with VDDR at 1.539 V, and the replica
+fired its strobe at AZ's fall. The gate now stays open only after READY. Before the first read
+of a wake it is closed, so X starts from VDDR, where the sense recovers fastest, and the
+bitline, which starts from VSS then, stays below the rail. The same runs gave a bitline of at
+most VDDR after READY.
+
+## 26 Column configuration without the replica's cells
+
+The mismatch deck now includes the replica column, whose cells and sense are not cells of the
+column configuration, so every column_read run stopped on "unknown subckt agorom_cell_p". The
+deck includes their files itself.
+
+## 27 Traps met in the second drawing of column 0
+
+- A via2 pad 0.28 um tall on a 0.26 um metal2 track stands 0.01 um out on each side, so the next
+  0.26 um track needs a 0.42 um pitch, not 0.40 um (m2.2).
+- A local-interconnect bar that joins a gate-contact pad at another height leaves a notch under
+  0.17 um beside the pad, which Magic and KLayout both report as li.3. The bar is aligned with
+  the pad or kept 0.35 um from it.
+- The 0.235 um from a poly contact to P diffusion holds for another device's diffusion above the
+  contact too, and the well spacing does not cover it, so XTP sits higher, clear of XDN's gate
+  contact.
+- `signoff extract` writes no netlist while a port has no label or LVS fails. Magic's flat netlist
+  in `build/signoff/column.extract/cells/agorom_col0/flat.spice` still shows the wiring, which is
+  how a missing DB link between the latch's two rows was found.
