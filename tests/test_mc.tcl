@@ -16,24 +16,37 @@ if {[string first $include $bench] < 0} {
 # The timing block and the decoder live inside the fixture that is replaced.
 regsub -all -line {^\.include \$ROOT/spice/\S+$} $bench "" bench
 
-# word-line pulses of one row: 0.2 ns edges, 50% at RISE + 1.1 ns
-proc word_line {rises} {
+set rises {29.9 49.9 69.9 89.9 109.9 129.9 149.9 169.9 189.9 209.9 229.9 249.9 269.9 689.9}
+
+# phase lines of every read: AZ falls at RISE + 0.45 ns, WLEN rises at
+# RISE + 0.65 ns, KICK reaches 90% at RISE + 0.89 ns; a read left out of
+# KICK's list never kicks
+proc phase {line kicked} {
+    global rises
     set points {0 0}
+    if {$line eq "az"} { set points {0 1.8} }
     foreach rise $rises {
-        foreach {offset value} {1.0 0 1.2 1.8 10.2 1.8 10.4 0} {
+        if {$line eq "kick" && [lsearch -exact $kicked $rise] < 0} continue
+        switch $line {
+            az   { set edges {0.4 1.8 0.5 0 11.0 0 11.1 1.8} }
+            wlen { set edges {0.6 0 0.7 1.8 10.2 1.8 10.3 0} }
+            kick { set edges {0.8 0 0.9 1.8 11.0 1.8 11.1 0} }
+        }
+        foreach {offset value} $edges {
             lappend points [format %.2fn [expr {$rise + $offset}]] $value
         }
     }
     return "pwl([join $points])"
 }
 
-# X: per read, its level when the word line rises and late in the
-# evaluation; 0.7 V during the long auto-zero
+# X: per read, its level at AZ's fall (held until the step lands), after
+# KICK and late in the evaluation; 0.7 V in between
 proc x_wave {levels} {
+    global rises
     set points {0 0.7}
-    foreach rise {29.9 49.9 69.9 89.9 109.9 129.9 149.9 169.9 579.9} level $levels {
-        lassign $level at_wl late
-        foreach {offset value} [list 0.0 0.7 0.5 $at_wl 1.6 $at_wl 4.0 $late 9.8 $late 10.4 0.7] {
+    foreach rise $rises level $levels {
+        lassign $level at_az after_kick late
+        foreach {offset value} [list -1.0 $at_az 0.85 $at_az 1.0 $after_kick 1.5 $after_kick 4.0 $late 9.8 $late 10.4 0.7] {
             lappend points [format %.2fn [expr {$rise + $offset}]] $value
         }
     }
@@ -42,24 +55,27 @@ proc x_wave {levels} {
 
 # QL: the level of each read from 2 ns after its rise to the next
 proc ql_wave {bits} {
+    global rises
     set points {0 0}
-    foreach rise {29.9 49.9 69.9 89.9 109.9 129.9 149.9 169.9 579.9} bit $bits {
+    foreach rise $rises bit $bits {
         set level [expr {$bit ? 1.8 : 0.0}]
         lappend points [format %.2fn [expr {$rise + 2.0}]] $level [format %.2fn [expr {$rise + 19.0}]] $level
     }
     return "pwl([join $points])"
 }
 
-proc run_mc {name levels bits {row5 {29.9 69.9 129.9 149.9 169.9 579.9}}} {
-    global bench include
+proc run_mc {name levels bits {kicked ""}} {
+    global bench include rises
+    if {$kicked eq ""} { set kicked $rises }
     set fixture "
 .subckt fake_column
 VX x 0 [x_wave $levels]
 .ends
 .subckt column_fixture CLK RDEN A0 A1 A2 A3 QL VDDR VSS
 XCOL fake_column
-VWL4 WL4 0 [word_line {49.9 89.9 109.9}]
-VWL5 WL5 0 [word_line $row5]
+VAZ AZ 0 [phase az $kicked]
+VWLEN WLEN 0 [phase wlen $kicked]
+VKICK KICK 0 [phase kick $kicked]
 VQL QL 0 [ql_wave $bits]
 .ends
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
@@ -84,42 +100,45 @@ proc printed {text name} {
     return ""
 }
 
-# Trip 0.70 V. At the word line: first 0.95, after 0 0.82 and 0.85, after
-# two 1s 0.83, settled 0.86. Late: 0-reads at most 0.44, 1-reads at least 0.93.
-set levels {{0.95 1.00} {0.90 0.40} {0.82 0.95} {0.88 0.44} {0.88 0.35}
-            {0.85 0.93} {0.86 0.99} {0.83 0.97} {0.86 0.96}}
-set bits {1 0 1 0 0 1 1 1 1}
-set out [run_mc known $levels $bits]
+# Trip 0.70 V. Reads 1 to 7 and 10 are 0s, the others 1s. At AZ's fall X is
+# 30 mV above trip in read 3 and 20 mV below in read 10. After KICK the 1s
+# sit at 0.85, 0.83, 0.82, 0.84 and 0.86 V (the last gives a 160 mV step).
+# Late: 0-reads at most 0.44 V, 1-reads at least 0.93 V.
+proc known_levels {} {
+    return {{0.70 0.60 0.44} {0.70 0.60 0.40} {0.73 0.60 0.40} {0.70 0.60 0.40}
+            {0.70 0.60 0.40} {0.70 0.60 0.40} {0.70 0.60 0.40} {0.70 0.85 0.95}
+            {0.70 0.83 0.93} {0.68 0.60 0.35} {0.70 0.82 0.97} {0.70 0.84 0.99}
+            {0.70 0.84 0.99} {0.70 0.86 0.96}}
+}
+set bits {0 0 0 0 0 0 0 1 1 0 1 1 1 1}
+set out [run_mc known [known_levels] $bits]
 test::near "reads right"        [printed $out reads_ok] 1 0
 test::near "step"               [printed $out step_mv] 160 0.5
-test::near "first read"         [printed $out dm_first_mv] 250 0.5
-test::near "1 after 0, first"   [printed $out dm_after0_mv] 120 0.5
-test::near "1 after two 1s"     [printed $out dm_after11_mv] 130 0.5
+test::near "1 after seven 0s"   [printed $out dm_after0s_mv] 150 0.5
+test::near "1 after a 1"        [printed $out dm_after1_mv] 130 0.5
+test::near "1 after a 0"        [printed $out dm_after0_mv] 120 0.5
+test::near "1 after two 1s"     [printed $out dm_after11_mv] 140 0.5
 test::near "decision share"     [printed $out decision_pct] 75 0.3
+test::near "residual, above"    [printed $out az_residual_mv] 30 0.5
+test::near "residual share"     [printed $out residual_pct] 18.75 0.3
 test::near "0-read margin"      [printed $out margin0_mv] 260 0.5
 test::near "1-read margin"      [printed $out margin1_mv] 230 0.5
 
-# worst 1 after 0 second, and 1 after two 1s the worst of all
-set levels {{0.95 1.00} {0.90 0.40} {0.85 0.95} {0.88 0.44} {0.88 0.35}
-            {0.82 0.93} {0.86 0.99} {0.80 0.97} {0.86 0.96}}
+# the 1 after two 1s the worst, and the residual worst below trip
+set levels [known_levels]
+lset levels 12 1 0.80
+lset levels 9 0 0.66
 set out [run_mc swapped $levels $bits]
-test::near "1 after 0, second"  [printed $out dm_after0_mv] 120 0.5
 test::near "worst after two 1s" [printed $out decision_pct] 62.5 0.3
-
-# the first read the worst
-set levels {{0.78 1.00} {0.90 0.40} {0.85 0.95} {0.88 0.44} {0.88 0.35}
-            {0.82 0.93} {0.86 0.99} {0.83 0.97} {0.86 0.96}}
-set out [run_mc first $levels $bits]
-test::near "worst first read"   [printed $out decision_pct] 50 0.3
+test::near "residual, below"    [printed $out az_residual_mv] -40 0.5
+test::near "residual share, below" [printed $out residual_pct] 25 0.3
 
 # a 1 read as 0, and a 0 read as 1
-set levels {{0.95 1.00} {0.90 0.40} {0.82 0.95} {0.88 0.44} {0.88 0.35}
-            {0.85 0.93} {0.86 0.99} {0.83 0.97} {0.86 0.96}}
-set out [run_mc wrong_one $levels {1 0 1 0 0 1 0 1 1}]
+set out [run_mc wrong_one [known_levels] {0 0 0 0 0 0 0 1 0 0 1 1 1 1}]
 test::near "1 read as 0"        [printed $out reads_ok] 0 0
-set out [run_mc wrong_zero $levels {1 0 1 1 0 1 1 1 1}]
+set out [run_mc wrong_zero [known_levels] {0 0 0 0 0 0 1 1 1 0 1 1 1 1}]
 test::near "0 read as 1"        [printed $out reads_ok] 0 0
 
-# row 5's word line missing after the long auto-zero: no figure
-set out [run_mc no_settled $levels $bits {29.9 69.9 129.9 149.9 169.9}]
+# no KICK in the read after the long auto-zero: no step, no share
+set out [run_mc no_settled [known_levels] $bits [lrange $rises 0 end-1]]
 test::equal "no settled read, no share" [printed $out decision_pct] ""
