@@ -19,11 +19,14 @@ RCLK CLKS CLK 50
 * and X and Y rise to VDDR. The first read after RDEN is a 0 after a 1, and
 * seven 0s follow it, the last a 0 after six 0s. Then a 1 after seven 0s, a
 * 1 after a 1, a 0 after a 1 and a 1 after a 0. RDEN and A move 1 ns after
-* a CLK fall, as the sequencer's flops move them.
+* a CLK fall, as the sequencer's flops move them. After the last read READY
+* rises with RDEN's fall, and the core idles for two cycles.
 VSLEEP SLEEPS 0 0
 RSLEEP SLEEPS SLEEP 50
-VRDEN RDENS 0 pwl(0 0 20.5n 0 20.7n {vdd} 61n {vdd} 61.2n 0 101n 0 101.2n {vdd})
+VRDEN RDENS 0 pwl(0 0 20.5n 0 20.7n {vdd} 61n {vdd} 61.2n 0 101n 0 101.2n {vdd} 321n {vdd} 321.2n 0)
 RRDEN RDENS RDEN 50
+VREADY READYS 0 pwl(0 0 321n 0 321.2n {vdd})
+RREADY READYS READY 50
 VA0 A0S 0 pwl(0 {vdd} 101n {vdd} 101.2n 0 121n 0 121.2n {vdd} 141n {vdd} 141.2n 0
 + 161n 0 161.2n {vdd} 181n {vdd} 181.2n 0 221n 0 221.2n {vdd} 281n {vdd} 281.2n 0
 + 301n 0 301.2n {vdd})
@@ -36,7 +39,7 @@ RA2 A2S A2 50
 VA3 A3S 0 0
 RA3 A3S A3 50
 
-XCORE CLK SLEEP RDEN VSS A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
+XCORE CLK SLEEP RDEN READY A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
 
 * kit cell inputs on every output
 XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
@@ -65,7 +68,7 @@ save v(clk) v(rden) v(a0) v(a1) v(a2) v(a3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) 
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xcore.vddr) v(xcore.kick) v(xcore.wlen) v(xcore.wl0)
 + v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl)
-tran 20p 325n
+tran 20p 365n
 meas tran supply find v(xcore.vddr) at=25n
 let half = supply / 2
 
@@ -86,13 +89,14 @@ let t_clk_wl_ns = 1e9 * (t_wl - t_clk)
 print step_mv t_clk_wl_ns
 
 * bitline excursions while reading, against VDDR and VSS
-* READY is held low, so in the gap the auto-zero gate stays closed and X
-* rises to VDDR, as before the first read of a wake. A bitline that a 1-read
-* left at VDDR is lifted with it, a state that the macro never reaches,
-* since its only gap after reads follows READY. The gap is left out.
+* READY is low in the gap, so the auto-zero gate stays closed and X rises
+* to VDDR, as before the first read of a wake. A bitline that a 1-read left
+* at VDDR is lifted with it, a state that the macro never reaches, since its
+* only idle after reads follows READY. The gap is left out, and the idle
+* after READY, which follows a 1-read, is kept.
 meas tran bl_max1 max v(xcore.xarr.xcol0.bl) from=30n to=61n
-meas tran bl_max2 max v(xcore.xarr.xcol0.bl) from=110n to=325n
-meas tran bl_min min v(xcore.xarr.xcol0.bl) from=30n to=325n
+meas tran bl_max2 max v(xcore.xarr.xcol0.bl) from=110n to=365n
+meas tran bl_min min v(xcore.xarr.xcol0.bl) from=30n to=365n
 let bl_over_mv = 1e3 * (max(bl_max1, bl_max2) - supply)
 let bl_under_mv = -1e3 * bl_min
 print bl_over_mv bl_under_mv

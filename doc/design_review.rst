@@ -181,3 +181,82 @@ circuit's waveforms.
        is faster, it reached 23% of VDD at ss_cold and 17% at ff_hot (``make plots``).
      - The wake bench prints ``inrush_ma`` at every corner, recorded in the datasheet's supply
        section. The model drives Q unknown from the wake to the first read.
+
+With the specification signed off, the plan for a read that does not depend on its history, a
+faster read in which Q moves once, every block drawn and the macro's views was reviewed once more,
+against the specification, the plan, the netlists and the extracted column. Findings 26 to 28
+came from building that read, and are kept here because the plan changed with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A run of 0s left X up to 0.09 V above trip at each AZ fall at ss_cold, because the CMOS
+       sense inverter's loop could not absorb the pre-charge's lift in one low half, and the
+       seventh 0 reached Q at 6.51 ns. With VDDR at 95% every 0 was latched as 1.
+     - serious
+     - The sense inverter is an NMOS against a long PMOS load, whose current moves about 4 times
+       over the corners, and every disturbance that a read leaves lifts X, which the NMOS pulls
+       back at full current (doc/failures.md, note 21). The access and mc benches read the first
+       0 after RDEN, a 0 after six 0s and every transition.
+     - Own row ``az_residual``, mc bench at ss_cold with VDD at 1.62 V and 1.539 V, at most 25% of
+       the step. ``access_fast`` and ``read_low_rail`` on the same histories.
+   * - 22
+     - The 2.3 ns aim did not close with the stages of the time: CLK to word line 0.88 ns, word
+       line to D 1.23 ns through a NOR 0.27 V above trip, a strobe margin and a two-stage driver
+       came to about 3.1 ns.
+     - serious
+     - The word line waits for AZ and PRE only. D comes from a half-size copy of the sense
+       inverter, whose threshold is within 6 mV of trip. The latch opens on a strobe from a
+       replica column and has an input buffer, and its output driver takes the latch node.
+     - Own row ``access_fast``, at most 2.5 ns at ss_cold on the extracted column. The timing
+       bench prints every gap.
+   * - 23
+     - Seventeen slices and a 50 x 50 um sequencer die already exceed the 7,500 um2 area budget.
+     - serious (budget)
+     - The budget is 9,000 um2 from a floor-plan sum. It binds no row of the specification.
+     - The area that the macro's lvs check will print, once the macro is drawn.
+   * - 24
+     - A word line that rises before KICK has finished shrinks the step taken at its rise.
+     - minor
+     - KICK is set by WLEN, so the step is taken 0.2 ns after KICK reaches 90% of its swing.
+     - The mc bench's ``step_mv`` and ``decision_pct``, and own row ``decision_margin``.
+   * - 25
+     - WLEN waited for LE, which would now wait for the word line, and a strobe taken from D
+       would have fired at once on the provisional 1.
+     - minor
+     - WLEN has no LE input. The strobe comes from the replica's data stage, which rests high and
+       falls once, in its 0-read.
+     - The timing bench's gaps, own row ``q_once`` at every corner and the planted fault
+       ``strobe_without_replica``.
+   * - 26
+     - With RDEN low after reads, the sense load pulled X to VDDR through the closed auto-zero
+       gate, and Cc lifted a bitline left at VDDR to 2.54 V at ff_hot. Opening the gate whenever
+       RDEN was low left X below trip after a wake at ss_cold, and the replica fired its strobe at
+       AZ's fall.
+     - serious
+     - The gate stays open only after READY (doc/failures.md, note 25).
+     - The access bench prints ``bl_over_mv`` over its reads and over two idle cycles after
+       READY, which follow a 1-read, at every corner.
+   * - 27
+     - The sense loads, switched off by their own gates once the latch opened, lifted D to 2.39 V
+       at ff_hot in the read-1 hold.
+     - minor
+     - Each load has a short switch on its supply side, and the long load's gate stays on VSS.
+     - The hold bench's D, which must stay at least 90% of VDD, and a copy of it that prints D's
+       maximum (1.986 V at ff_hot, schematic).
+   * - 28
+     - With X at trip near mid-rail, the auto-zero gate's small-signal resistance at ss_cold
+       with VDDR at 95% is 229 kOhm, and its time constant with C_X 29.9 ns, against the 1 ns
+       budget of finding 5.
+     - minor
+     - No change. While the loop corrects an error Y sits the loop gain further from trip than
+       X, so the gate conducts well; only the last millivolts settle slowly. The budget of
+       finding 5 is replaced by the residual that it served.
+     - Own row ``az_residual``. The azloop bench still prints ``gate_rc_ns``.

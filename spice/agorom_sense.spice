@@ -33,7 +33,7 @@ XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * them down. The switch is short so that little charge reaches Y or D when
 * it opens; a long load switched by its own gate lifted D 0.4 V above VDDR.
 XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a small part of the load's drop
-XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 8 uA at ss_cold, 15 uA at tt
+XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 7.4 uA at ss_cold, 15 uA at tt, with its switch
 XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.79 V at ss_cold, Y light for a fast 0
 XMF F  FOOT VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the load's current at a few mV
 

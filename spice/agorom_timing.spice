@@ -118,16 +118,16 @@ XN25 kick_low KICK VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=
 * The latch opens only once the replica, whose bitline is heavier than any
 * column's, has read its programmed cell. RD is pulled up only by the data
 * stage's weak load, so it drives one small inverter.
-XP26 rd_b     RD         VDDR     VDDR sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ timed rise, LEB driver gate
+XP26 rd_b     RD         VDDR     VDDR sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ timed rise, LEB driver gate
 XN26 rd_b     RD         VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ not timed
 
 * LEB = NAND(clock_high, rd_b), then LE. A 0 enters the latch through its
 * gate's PMOS, so LEB leads.
 XP27 LEB      clock_high VDDR     VDDR sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ LEB rises first at CLK fall
 XP28 LEB      rd_b       VDDR     VDDR sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ not timed
-XN27 LEB      rd_b       leb_mid  VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ series pair, 16 latches, LE driver and wire, 36 fF
-XN28 leb_mid  clock_high VSS      VSS  sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ series pair, 16 latches, LE driver and wire, 36 fF
-XP29 LE       LEB        VDDR     VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ timed rise, 16 latches and wire, 30 fF
+XN27 LEB      rd_b       leb_mid  VSS  sky130_fd_pr__nfet_01v8 W=5   L=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ series pair, 16 latches, LE driver and wire, 36 fF
+XN28 leb_mid  clock_high VSS      VSS  sky130_fd_pr__nfet_01v8 W=5   L=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ series pair, 16 latches, LE driver and wire, 36 fF
+XP29 LE       LEB        VDDR     VDDR sky130_fd_pr__pfet_01v8 W=6   L=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ timed rise, 16 latches and wire, 30 fF
 XN29 LE       LEB        VSS      VSS  sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 16 latches and wire, 30 fF
 
 * HOLD follows LE and switches the sense loads off
