@@ -86,8 +86,9 @@ read: array seq layout
 	$(TCLSH) benches/wake_check.tcl -words $(WAKE_TT)/wake.dat
 
 # ---- crossings, outside CI ---------------------------------------------------
+# The report lands in build/signoff/crossings/, and doc/crossings.md quotes it.
 crossings: array seq layout
-	$(TCLSH) scripts/crossings.tcl
+	$(SIGNOFF) run benches/crossings.toml
 
 # ---- model parameters, outside CI ------------------------------------------
 # The model bench writes the parameter file of each corner from its block

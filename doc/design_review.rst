@@ -205,7 +205,7 @@ came from building that read, and are kept here because the plan changed with th
        over the corners, and every disturbance that a read leaves lifts X, which the NMOS pulls
        back at full current (doc/failures.md, note 21). The access and mc benches read the first
        0 after RDEN, a 0 after six 0s and every transition.
-     - Own row ``az_residual``, mc bench at ss_cold with VDD at 1.62 V and 1.539 V, at most 25% of
+     - Own row ``residual_history``, mc bench at ss_cold with VDD at 1.62 V and 1.539 V, at most 25% of
        the step. ``access_fast`` and ``read_low_rail`` on the same histories.
    * - 22
      - The 2.3 ns aim did not close with the stages of the time: CLK to word line 0.88 ns, word
@@ -259,4 +259,4 @@ came from building that read, and are kept here because the plan changed with th
      - No change. While the loop corrects an error Y sits the loop gain further from trip than
        X, so the gate conducts well; only the last millivolts settle slowly. The budget of
        finding 5 is replaced by the residual that it served.
-     - Own row ``az_residual``. The azloop bench still prints ``gate_rc_ns``.
+     - Own row ``residual_history``. The azloop bench still prints ``gate_rc_ns``.
