@@ -4,11 +4,6 @@
 
 .subckt agorom_timing CLK RDEN READY RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
 
-* Rising order:  AZ falls, PRE falls, WLEN rises, KICK rises, then LE rises
-*                once the replica column has read its 0 (RD falls).
-* Falling order: LE and WLEN fall, PRE rises, KICK falls, AZ rises.
-* Each step waits for the line before it, sensed after its driver.
-
 * ----------------------------------------------------------------------------
 * clock qualified by RDEN
 * ----------------------------------------------------------------------------
