@@ -14,6 +14,7 @@ array set size {
     XCC         {c    6     6}
     XCK         {c    2     2}
     XCG         {c    2     2}
+    XMLS        {p    0.42  0.15}
     XML         {p    0.42  0.7}
     XMN         {n    2.0   0.15}
     XMF         {n    2.0   0.15}
@@ -22,6 +23,7 @@ array set size {
     XMKL        {p    0.42  4.0}
     XMKA        {p    0.42  0.15}
     XMKS        {p    0.42  0.15}
+    XDLS        {p    0.42  0.15}
     XDL         {p    0.42  1.4}
     XDN         {n    1.0   0.15}
     XDF         {n    1.0   0.15}
@@ -235,9 +237,10 @@ foreach name {XMKL XMKA XMKS} {
 }
 set y_x         $keep_x(XMKS)
 set ml_x        [expr {$y_x + [side XML]}]
-set vddr_x      [expr {$y_x + 2 * [side XML]}]
-set dl_x        [expr {$vddr_x - [side XDL]}]
+set load_end_x  [expr {$y_x + 2 * [side XML]}]
+set dl_x        [expr {$load_end_x - [side XDL]}]
 set well_x      [expr {$tg_right + 0.4}]
+set keep_tap_x  7.5
 
 # The MIM stack runs from stack_y up: four Cg on one joined bottom plate, Ck,
 # four more Cg, then Cc with its tab at the top. The generator
@@ -378,7 +381,7 @@ lassign [pin XL.XON d] qx
 rect metal1 [expr {$qx - 0.115}] 0 [expr {$qx + 0.115}] $yp
 
 # ---- data stage ------------------------------------------------------------
-# XDN and XDF in series under the gate devices. The two HOLD loads sit in the
+# XDN and XDF in series under the gate devices. The two long loads sit in the
 # right-hand well, gate lines facing, with XML's drain on the Y riser.
 dev XDF $df_x $data_y 0 {botc 0}
 dev XDN $dn_x $data_y 0 {botc 0}
@@ -389,13 +392,13 @@ wire locali 0.17 {*}[pin XDF s] {*}[pin XDN d]
 sd_via [lindex [pin XDF d] 0] $track_y(VSS.data)
 gate_via {*}[pin XDF gt]
 
-# HOLD: both gate contacts joined in local interconnect, one via to the track
-set hold_x [expr {$ml_x + 0.1}]
+# load gates: joined in local interconnect, down to VSS.data
+set hold_x [expr {$ml_x + 0.09}]
+set vss_gate_x [expr {$hold_x - 0.5}]
 wire locali 0.17 $hold_x $track_y(HOLD) $hold_x [lindex [pin XML gb] 1]
-gate_via [expr {$ml_x - 0.2}] $track_y(HOLD)
-
-# VDDR: both load sources down to the latch's well tap
-wire metal1 0.23 $vddr_x $ml_y $vddr_x $yp
+li_m1 $vss_gate_x $track_y(HOLD)
+wire metal1 0.14 $vss_gate_x $track_y(HOLD) $vss_gate_x $track_y(VSS.data)
+track_via $vss_gate_x $track_y(VSS.data)
 
 # D: XDN's drain across to XDL's, then down to the input inverter's gate
 lassign [pin XDN s] nx
@@ -405,6 +408,51 @@ wire metal1 0.23 $nx $dl_y $lx $dl_y
 wire metal1 0.14 $lx $dl_y $lx $dy
 wire metal1 0.14 $lx $dy $dx $dy
 li_m1 $dx $dy
+
+# ---- load switches ---------------------------------------------------------
+# XMLS and XDLS stand on end above XML, right of the Y riser, sources facing
+# and gate contacts at the slice edge, away from Y. HOLD rises from its track
+# in metal1 over the load gates and crosses to the gate contacts in local
+# interconnect. LD returns to XDL on metal3, in the lane right of the
+# capacitor plates, and VDDR runs up the right edge to the keeper row's tap.
+set sw_x    [expr {$slice_width - 0.5 - [half XMLS]}]
+set hold_y  [expr {$ml_y + [half XML] + 0.29}]
+set mls_y   [expr {$hold_y + 0.6}]
+set dls_y   [expr {$mls_y + [ends XMLS] + 0.27 + [ends XDLS]}]
+dev XMLS $sw_x $mls_y {mirror 90} {botc 0}
+dev XDLS $sw_x $dls_y 90 {botc 0}
+
+# HOLD
+set sw_gate_x [lindex [pin XMLS gt] 0]
+set sw_gate_top [expr {[lindex [pin XDLS gt] 1] + 0.165}]
+track_via $hold_x $track_y(HOLD)
+wire metal1 0.14 $hold_x $track_y(HOLD) $hold_x $hold_y
+li_m1 $hold_x $hold_y
+rect locali [expr {$hold_x - 0.085}] [expr {$hold_y - 0.085}] [expr {$sw_gate_x + 0.085}] [expr {$hold_y + 0.085}]
+rect locali [expr {$sw_gate_x - 0.085}] [expr {$hold_y - 0.085}] [expr {$sw_gate_x + 0.085}] $sw_gate_top
+
+# LY: XML's source straight up to the lower switch
+lassign [pin XML s] ly_x ly_y
+rect metal1 [expr {$ly_x - 0.115}] $ly_y [expr {$ly_x + 0.115}] [expr {[lindex [pin XMLS d] 1] + 0.105}]
+
+# VDDR: both sources, then the edge lane
+set edge_x [expr {$slice_width - 0.1}]
+set vy1 [lindex [pin XMLS s] 1]
+set vy2 [lindex [pin XDLS s] 1]
+rect metal1 [expr {$sw_x - 0.03}] [expr {$vy1 - 0.105}] [expr {$edge_x + 0.07}] [expr {$vy2 + 0.105}]
+wire metal1 0.14 $edge_x $vy1 $edge_x $track_y(VDDR.keep)
+rect metal1 $keep_tap_x [expr {$track_y(VDDR.keep) - 0.13}] [expr {$edge_x + 0.07}] [expr {$track_y(VDDR.keep) + 0.13}]
+
+# LD: via stacks at both ends, the lower one below XDL's source
+set ld_x [expr {$sw_x + 0.26}]
+set ld_top [lindex [pin XDLS d] 1]
+lassign [pin XDL s] ld_source_x ld_source_y
+set ld_bottom [expr {$ld_source_y - 0.545}]
+foreach y [list $ld_bottom $ld_top] {
+    cut $ld_x $y {metal1 0.13 0.16 metal2 0.185 0.185 metal3 0.2 0.2 via1 0.13 0.13 via2 0.14 0.14}
+}
+rect metal3 [expr {$ld_x - 0.2}] $ld_bottom [expr {$ld_x + 0.2}] $ld_top
+rect metal1 [expr {$ld_source_x - 0.115}] $ld_bottom [expr {$ld_source_x + 0.115}] $ld_source_y
 
 # ---- sense core ------------------------------------------------------------
 # XTP, XTN, XMN and XMF lie on their sides, one above the other, with their
@@ -550,7 +598,7 @@ wire metal1 0.23 $vss_x $cell_row(0) $vss_x $cell_row(15)
 rect nwell 0 [expr {$track_y(LEB) - 0.4}] $slice_width $latch_top
 rect nwell $well_x $latch_top $slice_width [expr {$yp7 - [half XMKL] - 0.5}]
 rect nwell 0 [expr {$yp7 - [half XMKL] - 0.5}] $slice_width $keep_top
-foreach {kind x name} [list p $vddr_x VSS.latch  n $vddr_x VDDR.latch  p 2.3 VSS.data  n 7.5 VDDR.keep] {
+foreach {kind x name} [list p $load_end_x VSS.latch  n $load_end_x VDDR.latch  p 2.3 VSS.data  n $keep_tap_x VDDR.keep] {
     tap $kind $x $track_y($name)
 }
 
