@@ -15,7 +15,7 @@ array set size {
     XCK         {c    2     2}
     XCG         {c    2     2}
     XMLS        {p    0.42  0.15}
-    XML         {p    0.42  0.7}
+    XML         {p    0.42  0.5}
     XMN         {n    2.0   0.15}
     XMF         {n    2.0   0.15}
     XTN         {n    3.0   0.15}
@@ -235,9 +235,12 @@ foreach name {XMKL XMKA XMKS} {
     set keep_x($name) [expr {$edge + [ends $name]}]
     set edge [expr {$edge + 2 * [ends $name] + 0.27}]
 }
+# XML's drain sits on the Y riser and its source (LY) rises to the lower
+# switch. XDL's source (LD) and the latch's right-hand taps share one column
+# near the right edge, whatever XML's length.
 set y_x         $keep_x(XMKS)
 set ml_x        [expr {$y_x + [side XML]}]
-set load_end_x  [expr {$y_x + 2 * [side XML]}]
+set load_end_x  [expr {$slice_width - 0.395}]
 set dl_x        [expr {$load_end_x - [side XDL]}]
 set well_x      [expr {$tg_right + 0.4}]
 set keep_tap_x  7.5
@@ -392,8 +395,9 @@ wire locali 0.17 {*}[pin XDF s] {*}[pin XDN d]
 sd_via [lindex [pin XDF d] 0] $track_y(VSS.data)
 gate_via {*}[pin XDF gt]
 
-# load gates: joined in local interconnect, down to VSS.data
-set hold_x [expr {$ml_x + 0.09}]
+# load gates: joined in local interconnect, down to VSS.data. HOLD rises in
+# metal1 over XML's gate, between the Y riser and LY.
+set hold_x [expr {$ml_x - 0.02}]
 set vss_gate_x [expr {$hold_x - 0.5}]
 wire locali 0.17 $hold_x $track_y(HOLD) $hold_x [lindex [pin XML gb] 1]
 li_m1 $vss_gate_x $track_y(HOLD)
@@ -415,7 +419,9 @@ li_m1 $dx $dy
 # in metal1 over the load gates and crosses to the gate contacts in local
 # interconnect. LD returns to XDL on metal3, in the lane right of the
 # capacitor plates, and VDDR runs up the right edge to the keeper row's tap.
-set sw_x    [expr {$slice_width - 0.5 - [half XMLS]}]
+# The gate contacts' nitride cut reaches 0.715 um right of the channel's
+# centre, so the switches stand 0.505 um in from the edge to keep the 8 um pitch.
+set sw_x    [expr {$slice_width - 0.505 - [half XMLS]}]
 set hold_y  [expr {$ml_y + [half XML] + 0.29}]
 set mls_y   [expr {$hold_y + 0.6}]
 set dls_y   [expr {$mls_y + [ends XMLS] + 0.27 + [ends XDLS]}]

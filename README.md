@@ -76,19 +76,25 @@ column's. Its use and accuracy at each corner are in the datasheet, section 7.
 ## Drawn column
 
 `layout/agorom_col0.tcl` draws agorom_col0 from the kit's device generators as a slice that sixteen
-copies abut into the array. `signoff run signoff/column.toml` judges it alone: Magic DRC and the
-kit's KLayout deck are clean, netgen LVS matches, and `column_read` is met at the five corners on
-the extraction. The figures below come from that run and from the extracted netlist that it wrote
-(`build/extracted/agorom_col0.spice`), against the budgets of the plan.
+copies abut into the array. The sense loads' HOLD switches (XMLS and XDLS) stand on end at the right
+edge of the slice, above XML. `signoff run signoff/column.toml` judges the column alone: Magic DRC
+and the kit's KLayout deck are clean, netgen LVS matches its 52 devices and 27 ports, `column_read`
+is met at the five corners on the extraction, and the planted wrong-bit fault is caught by LVS.
 
-| Figure                         | Budget         | Drawn        |
-|--------------------------------|----------------|--------------|
-| Pitch                          | at most 8 um   | 8.00 um      |
-| Height                         | at most 45 um  | 37.52 um     |
-| Area                           |                | 300.16 um2   |
-| Capacitors inside the edges    | at least 0.67 um | 1.00 um    |
-| Wiring on X                    | at most 15 fF  | 14.56 fF     |
-| Wiring on BL                   | at most 15 fF  | 14.52 fF     |
+The figures below come from the extracted layout, in the run `column` of that command, which ended
+SIGNOFF PASS (`build/signoff/column/report.json`). The wiring figures sum the capacitors that Magic
+extracted on each net in the run's netlist (`build/signoff/column/netlists/agorom_col0.spice`), and
+the step is the one that the column bench printed at ss_cold. The budgets are those of the plan.
+
+| Figure                         | Budget           | Drawn        |
+|--------------------------------|------------------|--------------|
+| Pitch                          | at most 8 um     | 8.00 um      |
+| Height                         | at most 45 um    | 38.40 um     |
+| Area                           |                  | 307.16 um2   |
+| Capacitors inside the edges    | at least 0.67 um | 1.00 um      |
+| Wiring on X                    | at most 15 fF    | 14.09 fF     |
+| Wiring on BL                   | at most 15 fF    | 14.52 fF     |
+| Step at ss_cold                | at least 100 mV  | 144.9 mV     |
 
 Magic counts the metal4 over each MIM a second time. That adds about 0.67 fF to each 2 x 2 um unit
 and 3.74 fF between X and BL over Cc, and the wiring figures above carry it. The 3.74 fF term is in

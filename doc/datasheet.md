@@ -319,8 +319,9 @@ and Q clamped low in power-down.
 
 Column 0 is drawn in Magic from the kit's device generators (`layout/agorom_col0.tcl`) as a slice
 that sixteen copies abut into the array. Magic DRC and the kit's KLayout deck are clean and netgen
-LVS matches (`signoff run signoff/column.toml`). The slice is 8.00 um wide and 37.52 um high, an
-area of 300.16 um2, with 14.56 fF of wiring on X and 14.52 fF on the bitline.
+LVS matches (`signoff run signoff/column.toml`). In that command's run `column`, on the extracted
+layout, the slice is 8.00 um wide and 38.40 um high, an area of 307.16 um2, with 14.09 fF of wiring
+on X and 14.52 fF on the bitline, and the column bench measured a step of 144.9 mV at ss_cold.
 
 ![Column 0](agorom_col0.png)
 
