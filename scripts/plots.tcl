@@ -193,10 +193,10 @@ proc plots::stack {title xlabel xrange panels {extra ""}} {
     return [join $lines "\n"]
 }
 
-proc plots::render {out script {height 1000}} {
+proc plots::render {out script {height 1000} {width 900}} {
     variable gnuplot
     variable largest
-    set text "set terminal png size 900,$height font \",9\"\nset output [quoted $out]\n$script\nunset output\n"
+    set text "set terminal png size $width,$height font \",9\"\nset output [quoted $out]\n$script\nunset output\n"
     file delete $out
     if {[catch {exec $gnuplot << $text} message]} {
         wave::fail "gnuplot failed on $out: $message"
@@ -251,34 +251,43 @@ proc plots::read_cycles {out dir} {
     variable root
     set info [run_info $dir]
     set data [file join $dir access_plot.dat]
-    wave::read $data {clk a0 a1 a2 a3 xcore.az xcore.kick xcore.wl4 xcore.wl5 xcore.xarr.xcol0.x xcore.xarr.xcol0.bl q0}
+    wave::read $data {clk rden a0 a1 a2 a3 xcore.az xcore.kick xcore.wlen xcore.rd xcore.le
+                      xcore.xarr.xcol0.x xcore.xarr.xcol0.bl xcore.xarr.xcol0.d q0}
     set supply [wave::maximum clk]
     if {$supply < 1.0} { wave::fail "CLK never reaches a logic high ($supply V)" }
+    set half [expr {$supply / 2.0}]
     set code [rom::words [file join $root rom code.hex]]
     set from 25e-9
-    set to   110e-9
+    set to   335e-9
 
-    # The first cycle only auto-zeros from power-up.
+    # bit 0 over each read, none while RDEN is low
     set labels {}
-    foreach {rise row} [lrange [rows_at_rises $supply] 2 end] {
-        lappend labels [format "set label \"row %d, bit 0 is %d\" at %.2f, graph 1.12 center" \
-                            $row [expr {[lindex $code $row] & 1}] [expr {$rise * 1e9 + 5}]]
+    set reads 0
+    foreach {rise row} [rows_at_rises $supply] {
+        if {$rise < $from || $rise > $to} continue
+        if {[wave::sample rden $rise] < $half} continue
+        incr reads
+        lappend labels [format "set label \"%d\" at %.2f, graph 1.12 center" \
+                            [expr {[lindex $code $row] & 1}] [expr {$rise * 1e9 + 5}]]
     }
+    if {$reads == 0} { wave::fail "no read with RDEN high between $from and $to s" }
+
     set rail [rail_axis $supply]
     set panels [list \
-        [list "CLK (V)"  [list [curve $data clk CLK]] $rail] \
-        [list "AZ (V)"   [list [curve $data xcore.az AZ]] $rail] \
-        [list "KICK (V)" [list [curve $data xcore.kick KICK]] $rail] \
-        [list "WL (V)"   [list [curve $data xcore.wl4 WL4] [curve $data xcore.wl5 WL5]] $rail] \
+        [list "CLK, RDEN (V)" [list [curve $data clk CLK] [curve $data rden RDEN]] $rail] \
+        [list "AZ, KICK (V)"  [list [curve $data xcore.az AZ] [curve $data xcore.kick KICK]] $rail] \
+        [list "WLEN (V)"      [list [curve $data xcore.wlen WLEN]] $rail] \
+        [list "RD, LE (V)"    [list [curve $data xcore.rd RD] [curve $data xcore.le LE]] $rail] \
         [list "X, column 0 (V)"  [list [curve $data xcore.xarr.xcol0.x X]] \
              [axis {*}[extent xcore.xarr.xcol0.x $from $to]]] \
         [list "BL, column 0 (V)" [list [curve $data xcore.xarr.xcol0.bl BL]] \
              [axis {*}[extent xcore.xarr.xcol0.bl $from $to]]] \
-        [list "Q0 (V)"   [list [curve $data q0 Q0]] $rail]]
+        [list "D, column 0 (V)"  [list [curve $data xcore.xarr.xcol0.d D]] $rail] \
+        [list "Q0 (V)"        [list [curve $data q0 Q0]] $rail]]
 
-    set title [format "Reads of bit 0 at %s (%s), %s" \
+    set title [format "Reads of bit 0 at %s (%s), %s\\nbit 0 of each read above, RDEN low for two cycles" \
                    [dict get $info corner] [dict get $info conditions] [column_text [list $info]]]
-    render $out [stack $title "time (ns)" [list [expr {$from * 1e9}] [expr {$to * 1e9}]] $panels $labels]
+    render $out [stack $title "time (ns)" [list [expr {$from * 1e9}] [expr {$to * 1e9}]] $panels $labels] 1100 1400
 }
 
 proc plots::inrush_plot {out dirs} {

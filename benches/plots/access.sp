@@ -1,6 +1,6 @@
 agorom read cycles of the core for the datasheet plots
 * ----------------------------------------------------------------------------
-* access.sp            access bench with column 0's nets saved
+* access.sp            access bench with the read nets saved
 * ----------------------------------------------------------------------------
 .include $ROOT/spice/agorom_array.spice
 .include $ROOT/spice/agorom_core.spice
@@ -10,25 +10,36 @@ VDD   VDD   0 {vdd}
 VHOST VHOST 0 {vdd}
 VSS   VSS   0 0
 
-* 50 MHz CLK
-VCLK CLKS 0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* 50 MHz CLK, rising at 30 ns and every 20 ns after
+VCLK CLKS 0 pulse(0 {vdd} 29.9n 200p 200p 9.8n 20n)
 RCLK CLKS CLK 50
 
-* rows 4, 5, 5, 4, 4: bit 0 goes 0, 1, 1, 0, 0. A moves 1 ns after CLK falls.
+* rows by cycle: 5 5 - - 0 1 2 3 4 0 1 5 5 4 5
+* Bit 0 reads 1 and 1, then RDEN is low for two cycles, so the sense is off
+* and X and Y rise to VDDR. The first read after RDEN is a 0 after a 1, and
+* seven 0s follow it, the last a 0 after six 0s. Then a 1 after seven 0s, a
+* 1 after a 1, a 0 after a 1 and a 1 after a 0. RDEN and A move 1 ns after
+* a CLK fall, as the sequencer's flops move them. After the last read READY
+* rises with RDEN's fall, and the core idles for two cycles.
 VSLEEP SLEEPS 0 0
 RSLEEP SLEEPS SLEEP 50
-VRDEN RDENS 0 {vdd}
+VRDEN RDENS 0 pwl(0 0 20.5n 0 20.7n {vdd} 61n {vdd} 61.2n 0 101n 0 101.2n {vdd} 321n {vdd} 321.2n 0)
 RRDEN RDENS RDEN 50
-VA0 A0S 0 pwl(0 0 21n 0 21.2n {vdd} 61n {vdd} 61.2n 0)
+VREADY READYS 0 pwl(0 0 321n 0 321.2n {vdd})
+RREADY READYS READY 50
+VA0 A0S 0 pwl(0 {vdd} 101n {vdd} 101.2n 0 121n 0 121.2n {vdd} 141n {vdd} 141.2n 0
++ 161n 0 161.2n {vdd} 181n {vdd} 181.2n 0 221n 0 221.2n {vdd} 281n {vdd} 281.2n 0
++ 301n 0 301.2n {vdd})
 RA0 A0S A0 50
-VA1 A1S 0 0
+VA1 A1S 0 pwl(0 0 141n 0 141.2n {vdd} 181n {vdd} 181.2n 0)
 RA1 A1S A1 50
-VA2 A2S 0 {vdd}
+VA2 A2S 0 pwl(0 {vdd} 101n {vdd} 101.2n 0 181n 0 181.2n {vdd} 201n {vdd} 201.2n 0
++ 241n 0 241.2n {vdd})
 RA2 A2S A2 50
 VA3 A3S 0 0
 RA3 A3S A3 50
 
-XCORE CLK SLEEP RDEN VSS A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
+XCORE CLK SLEEP RDEN READY A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
 
 * kit cell inputs on every output
 XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
@@ -53,14 +64,15 @@ XLPG PG VSS VSS VHOST VHOST NPG sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q0) v(a0) v(a1) v(a2) v(a3) v(xcore.az) v(xcore.kick) v(xcore.wl4) v(xcore.wl5)
-+ v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl)
-tran 20p 110n
+save v(clk) v(rden) v(q0) v(a0) v(a1) v(a2) v(a3) v(xcore.az) v(xcore.kick) v(xcore.wlen)
++ v(xcore.rd) v(xcore.le) v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl) v(xcore.xarr.xcol0.d)
+tran 20p 365n
 
-* provisional 1 on Q0 in the 0-read after a 0-read
-meas tran q0_pulse_v max v(q0) from=90n to=100n
+* highest Q0 over the six 0s that follow the first read
+meas tran q0_run_max_v max v(q0) from=125n to=250n
+print q0_run_max_v
 
 * every time point, for the plot
-wrdata access_plot.dat v(clk) v(a0) v(a1) v(a2) v(a3) v(xcore.az) v(xcore.kick) v(xcore.wl4) v(xcore.wl5) v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl) v(q0)
+wrdata access_plot.dat v(clk) v(rden) v(a0) v(a1) v(a2) v(a3) v(xcore.az) v(xcore.kick) v(xcore.wlen) v(xcore.rd) v(xcore.le) v(xcore.xarr.xcol0.x) v(xcore.xarr.xcol0.bl) v(xcore.xarr.xcol0.d) v(q0)
 .endc
 .end
