@@ -15,7 +15,7 @@ array set size {
     XCK         {c    2     2}
     XCG         {c    2     2}
     XMLS        {p    0.42  0.15}
-    XML         {p    0.42  0.5}
+    XML         {p    0.42  0.65}
     XMN         {n    2.0   0.15}
     XMF         {n    2.0   0.15}
     XTN         {n    3.0   0.15}
@@ -24,7 +24,7 @@ array set size {
     XMKA        {p    0.42  0.15}
     XMKS        {p    0.42  0.15}
     XDLS        {p    0.42  0.15}
-    XDL         {p    0.42  1.4}
+    XDL         {p    0.42  1.95}
     XDN         {n    1.0   0.15}
     XDF         {n    1.0   0.15}
     XL.XBP      {p    1.0   0.15}
@@ -228,7 +228,7 @@ set tg_right    [expr {$tg_left + 2 * [half XTN]}]
 set mn_x        [expr {$tg_left + [half XMN]}]
 set mn_right    [expr {$tg_left + 2 * [half XMN]}]
 set drop_x      [expr {$mn_x - [half XMN] - 0.275}]
-set dn_x        4.55
+set dn_x        4.2
 set df_x        [expr {$dn_x - 1.0}]
 set edge 0.4
 foreach name {XMKL XMKA XMKS} {
@@ -603,6 +603,12 @@ wire metal1 0.23 $vss_x $cell_row(0) $vss_x $cell_row(15)
 # one well: latch PMOS row, right-hand column, keeper row
 rect nwell 0 [expr {$track_y(LEB) - 0.4}] $slice_width $latch_top
 rect nwell $well_x $latch_top $slice_width [expr {$yp7 - [half XMKL] - 0.5}]
+# A long XDL reaches left of the column. The well then takes in the whole
+# strip up to XTP's well, so no slot or notch is left between them.
+set dl_well_x [expr {$dl_x - [ends XDL] - 0.18}]
+if {$dl_well_x < $well_x} {
+    rect nwell $dl_well_x $latch_top $well_x [expr {$tp_y - [ends XTP] - 0.18}]
+}
 rect nwell 0 [expr {$yp7 - [half XMKL] - 0.5}] $slice_width $keep_top
 foreach {kind x name} [list p $load_end_x VSS.latch  n $load_end_x VDDR.latch  p 2.3 VSS.data  n $keep_tap_x VDDR.keep] {
     tap $kind $x $track_y($name)

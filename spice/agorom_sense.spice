@@ -33,7 +33,7 @@ XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * them down. The switch is short so that little charge reaches Y or D when
 * it opens; a long load switched by its own gate lifted D 0.4 V above VDDR.
 XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a small part of the load's drop
-XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 7.4 uA at ss_cold, 15 uA at tt, with its switch
+XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 5.4 uA at ss_cold, 12 uA at tt, within the read power
 XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.79 V at ss_cold, Y light for a fast 0
 XMF F  FOOT VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the load's current at a few mV
 
@@ -55,12 +55,13 @@ XMKA KA AZ  K    VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum switch
 
 * data stage
-* A half-size copy of the sense inverter, so its threshold sits within
-* 6 mV of the auto-zeroed trip at every corner. Its footer is off during
+* A half-size copy of the sense inverter, so its threshold sits near the
+* auto-zeroed trip at every corner (DC, 9 mV below at ff to 16 mV above at
+* ss, with both switches on). Its footer is off during
 * auto-zero, so D rests high without current and falls once, in a 0-read,
 * as soon as Y rises past trip.
 XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, as XMLS
-XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load
+XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load, less its switch's drop
 XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS
 XDF G  AZB VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ the sense footer's current density
 

@@ -236,6 +236,15 @@ The load draws its current whenever the NMOS conducts, through the auto-zero and
 1-read. The first cut read at 0.65 mW at tt (wake bench, schematic). A phase line, HOLD, which
 follows LE, now turns both loads off once the latch has opened, and the same run gave 0.497 mW.
 
+The faster read of the replica strobe shortened XML to 0.5 um, and the read power rose to 0.4755 mW
+against the plan's 0.45 mW (wake bench at tt, column 0 extracted). XML went back to 0.65 um, which
+carries 5.4 uA at ss_cold and 12 uA at tt at trip (DC runs of the inverter with its switch and
+footer), and XDL to 1.95 um so that the data stage's threshold stays near trip (16 mV above it at
+ss, 9 mV below at ff). The wake bench then gave 0.443 mW at tt, and the access bench 2.451 ns at
+ss_cold, against 2.374 ns before (both with column 0 redrawn and extracted). The longer XDL reached
+left of the column's well, which left a 40 nm slot and a notch in the N-well. The well now takes in
+the strip between XDL and XTP's well, and XDN moved 0.35 um left to keep its diffusion clear of it.
+
 ## 25 Bitline lifted above the rail while idle
 
 With RDEN low the footer is off and the load pulls Y, and through the closed auto-zero gate X, to
