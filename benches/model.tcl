@@ -77,7 +77,8 @@ model_params::check $iso     failures 0 iso.sp
 model_params::check $seq     failed_measurements 0 seq.sp
 model_params::check $seq     seq_errors 0 seq.sp
 model_params::check $column reads_ok 1 column.sp
-model_params::check $column weak_before_trip 1 column.sp
+model_params::check $column d_before_le 1 column.sp
+model_params::check $column weak_keeper_on 1 column.sp
 
 # ----------------------------------------------------------------------------
 # Parameter file
@@ -92,9 +93,8 @@ run_deck access benches/access.sp
 set status [catch {exec tclsh [file join $root benches access_check.tcl] \
     [file join $rundir access access.dat] [file join $root rom code.hex]} output]
 if {$status} { fail "access_check failed: $output" }
-if {![regexp -line {^t_access_ns = (\S+)$} $output -> extracted]} {
-    fail "no t_access_ns from access_check"
-}
+set access_figures [model_params::parse $output]
+set extracted [model_params::value $access_figures t_access_ns access_check]
 
 # ----------------------------------------------------------------------------
 # Model wake in Icarus
@@ -116,11 +116,17 @@ puts $handle $output
 close $handle
 if {$status} { fail "vvp failed (see [file join $rundir model.log])" }
 
-set model [model_params::figures $output {words word_errors wake_ns access_00_ns access_01_ns access_10_ns ready i_pd_ua p_read_mw}]
+set model [model_params::figures $output {words word_errors wake_ns access_01_ns access_10_ns ready i_pd_ua p_read_mw}]
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+# access_check times every read of bit 0 in the access bench's histories
+# (first read after RDEN, a run of seven 0s, 1 after 0s, 1 after 1, 0 after
+# 1) and takes the worst; a read in which Q0 keeps its value counts as 0.
+# The model has no history: its Q moves once, at the strobe plus the latch
+# and clamp delays, the same in every read of a kind. So its worst of the 1
+# after 0 and the 0 after 1 in the wake stands against the column's worst.
 # The model places Q's edges at their 50% points, while the access time
 # counts Q within 10% of its final value, half a 10-90% time later.
 set rise [expr {[dict get $iso q_rise_time_ps] * 1e-3}]
@@ -128,6 +134,11 @@ set fall [expr {[dict get $iso q_fall_time_ps] * 1e-3}]
 set access [model_params::model_access $model $rise $fall]
 set error [expr {100.0 * abs($access - $extracted) / $extracted}]
 
+foreach name {t_access_01_ns t_access_10_ns t_first_ns t_zero_run_ns} {
+    if {[dict exists $access_figures $name]} { puts "column_$name = [dict get $access_figures $name]" }
+}
+puts [format "model_access_01_ns = %.4f" [expr {[dict get $model access_01_ns] + 0.5 * $rise}]]
+puts [format "model_access_10_ns = %.4f" [expr {[dict get $model access_10_ns] + 0.5 * $fall}]]
 puts [format "extracted_access_ns = %.4f" $extracted]
 puts [format "model_access_ns = %.4f" $access]
 puts [format "access_err_pct = %.3f" $error]

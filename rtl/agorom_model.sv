@@ -31,20 +31,18 @@ module agorom #(
     real t_vddr_off;       // SLEEP rise to VDDR at 5% of VDD, ns
     real pg_ratio;         // VDDR over VDD when PG rises
 
-    // timing block and decoder, benches/blocks/timing.sp
-    real t_clk_kick;       // CLK rise to KICK rise, ns
+    // timing block, decoder and replica column, benches/blocks/timing.sp
     real t_clk_wl;         // CLK rise to the word line, through the decoder, ns
-    real t_clk_le;         // CLK rise to LE rise, ns
+    real t_clk_le;         // CLK rise to LE rise, the replica's strobe, ns
     real t_clk_le_fall;    // CLK fall to LE fall, latch closed, ns
 
     // column 0 with ideal phases, benches/model/column.sp (extracted column)
     real v_pre;            // bitline when the word line rises, 0 after 0, V
-    real step_v;           // X above trip when the word line rises, 0 after 0, V
+    real step_v;           // X above trip when the word line rises, 0 after 0, V, may be negative
     real couple;           // share of the bitline swing that reaches X
-    real t_sense_up;       // KICK rise to D rise, the provisional 1, ns
-    real t_sense_dn;       // X through trip to D fall, ns
-    real t_latch_up;       // D to QL rising, LE high, ns
-    real t_latch_dn;       // D to QL falling, LE high, ns
+    real t_sense_dn;       // X through trip, or the word line, to D fall, ns
+    real t_latch_up;       // LE rise to QL rising, ns
+    real t_latch_dn;       // LE rise to QL falling, ns
 
     // bitline, benches/model/cell.sp and column.sp
     real i_cell;           // selected programmed cell midway through a 0-read, A
@@ -64,6 +62,7 @@ module agorom #(
     real i_awake;          // detector with the rail up, A
     real i_read_timing;    // timing block, reads at 50 MHz, A
     real i_read_decoder;   // decoder, reads at 50 MHz, A
+    real i_read_replica;   // replica column, reads at 50 MHz, A
     real i_read_column;    // one column, reads at 50 MHz, A
     real i_read_seq;       // sequencer while reading, A
 
@@ -104,14 +103,12 @@ module agorom #(
             else if (name == "t_vddr95"      ) t_vddr95       = value;
             else if (name == "t_vddr_off"    ) t_vddr_off     = value;
             else if (name == "pg_ratio"      ) pg_ratio       = value;
-            else if (name == "t_clk_kick"    ) t_clk_kick     = value;
             else if (name == "t_clk_wl"      ) t_clk_wl       = value;
             else if (name == "t_clk_le"      ) t_clk_le       = value;
             else if (name == "t_clk_le_fall" ) t_clk_le_fall  = value;
             else if (name == "v_pre"         ) v_pre          = value;
             else if (name == "step_v"        ) step_v         = value;
             else if (name == "couple"        ) couple         = value;
-            else if (name == "t_sense_up"    ) t_sense_up     = value;
             else if (name == "t_sense_dn"    ) t_sense_dn     = value;
             else if (name == "t_latch_up"    ) t_latch_up     = value;
             else if (name == "t_latch_dn"    ) t_latch_dn     = value;
@@ -128,12 +125,13 @@ module agorom #(
             else if (name == "i_awake"       ) i_awake        = value;
             else if (name == "i_read_timing" ) i_read_timing  = value;
             else if (name == "i_read_decoder") i_read_decoder = value;
+            else if (name == "i_read_replica") i_read_replica = value;
             else if (name == "i_read_column" ) i_read_column  = value;
             else if (name == "i_read_seq"    ) i_read_seq     = value;
             else $fatal(1, "agorom: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (found != 30) $fatal(1, "agorom: %0d parameters in %s, 30 expected", found, path);
+        if (found != 29) $fatal(1, "agorom: %0d parameters in %s, 29 expected", found, path);
     endtask
 
     task automatic read_code;
@@ -201,29 +199,33 @@ module agorom #(
     always @(SLEEP or RDEN or ready_to_run)
         if (!ready_to_run)         i_vdd = 0.0;
         else if (SLEEP !== 1'b0)   i_vdd = i_pd_rail + 16 * i_pd_clamp + i_pd_seq;
-        else if (RDEN === 1'b1)    i_vdd = i_awake + i_read_timing + i_read_decoder + 16 * i_read_column + i_read_seq;
+        else if (RDEN === 1'b1)    i_vdd = i_awake + i_read_timing + i_read_decoder + i_read_replica
+                                           + 16 * i_read_column + i_read_seq;
         else                       i_vdd = i_awake + i_pd_seq;
 
     // ------------------------------------------------------------------------
     // Read of one row
     // ------------------------------------------------------------------------
-    // X starts at trip + step when the word line rises. A programmed cell
-    // pulls the bitline down against the keeper, and X follows by couple, so
-    // X reaches trip once the bitline has fallen by step / couple. With no
-    // cell, the keeper must hold the bitline against the leakage of every
-    // programmed cell on it.
+    // D rests high from the auto-zero and falls once, in a 0-read. X starts
+    // at trip + step when the word line rises, a programmed cell pulls the
+    // bitline down against the keeper, and X follows by couple, so X reaches
+    // trip once the bitline has fallen by step / couple. X that is already
+    // below trip decides at the word line. With no cell, the keeper must
+    // hold the bitline against the leakage of every programmed cell on it.
     logic [15:0] D, QL;
     logic        LE = 1'b0;
     real         rail_at_read;
 
-    // Levels scale with the rail. A bitline that would have to fall below
-    // VSS, or a cell weaker than the keeper, never decides.
+    // Levels scale with the rail. A cell weaker than the keeper, or a
+    // bitline that would have to fall below VSS, never decides.
     function automatic real develop_time(real rail);
         real step, swing, current;
         step    = step_v * rail / vdd;
-        swing   = step / couple;
         current = i_cell - i_keep;
-        if (current <= 0.0 || swing >= v_pre * rail / vdd) return -1.0;
+        if (current <= 0.0) return -1.0;
+        if (step <= 0.0) return 0.0;
+        swing = step / couple;
+        if (swing >= v_pre * rail / vdd) return -1.0;
         return c_bl * swing / current * 1e9;
     endfunction
 
@@ -243,12 +245,11 @@ module agorom #(
         for (int b = 0; b < 16; b++) begin
             one = (^A === 1'bx) ? 1'bx : code[A][b];
             if (rail_at_read < RAIL_FOR_READ * vdd || one === 1'bx) begin
-                D[b] <= #(t_clk_kick + t_sense_up) 1'bx;
+                D[b] = 1'bx;
             end else begin
-                // provisional 1 from the kick
-                D[b] <= #(t_clk_kick + t_sense_up) 1'b1;
+                D[b] = 1'b1;
                 if (one == 1'b0) begin
-                    if (develop > 0.0) D[b] <= #(t_clk_wl + develop + t_sense_dn) 1'b0;
+                    if (develop >= 0.0) D[b] <= #(t_clk_wl + develop + t_sense_dn) 1'b0;
                 end else if (programmed_on_bitline(b) * i_off >= i_keep) begin
                     D[b] <= #(t_clk_wl + t_sense_dn) 1'bx;
                 end
@@ -256,20 +257,24 @@ module agorom #(
         end
     end
 
-    // D is low while AZ is high, but the latch is closed then, so D simply
-    // keeps its last value here.
+    // The strobe closes at CLK's fall, before AZ returns D high.
     always @(negedge CLK) if (LE === 1'b1) LE <= #(t_clk_le_fall) 1'b0;
 
     // ------------------------------------------------------------------------
     // Latches and output clamps
     // ------------------------------------------------------------------------
     // The latches lose their state with the rail, so Q is unknown from the
-    // wake until the first read.
+    // wake until the first read. A D that moves while LE is high takes the
+    // strobe's delay too, as no run times that case alone. The delay is
+    // inertial, so a move that is overtaken before it lands never reaches QL.
+    wire [15:0] latch_out;
+
     genvar column;
     generate
         for (column = 0; column < 16; column++) begin : columns
-            always @(D[column] or LE)
-                if (LE) QL[column] <= #(D[column] === 1'b1 ? t_latch_up : t_latch_dn) D[column];
+            assign #(t_latch_up, t_latch_dn) latch_out[column] = LE ? D[column] : QL[column];
+
+            always @(latch_out[column]) QL[column] = latch_out[column];
 
             always @(SLEEP)
                 if (SLEEP !== 1'b0) QL[column] <= 1'bx;
@@ -283,7 +288,7 @@ module agorom #(
     endgenerate
 
     initial begin
-        D  = 16'h0000;
+        D  = 16'hffff;
         QL = 16'hxxxx;
         Q  = 16'h0000;
     end

@@ -36,24 +36,40 @@ proc params_with {changes} {
     return $file
 }
 
-# The 1 after 0 comes with the kick: KICK 0.5, sense 0.1, latch 0.25 and
-# clamp 0.12 ns. A 0 waits for the word line at 1.0 ns, then the bitline
-# falls 0.15 / 0.5 = 0.3 V on 64 fF at 96 uA in 0.2 ns, then sense 0.5,
-# latch 0.2 and clamp 0.15 ns.
+# Q moves once, at the strobe: LE at 1.6 ns, then the latch (0.25 ns up,
+# 0.1 ns down) and the clamp (0.12 ns up, 0.15 ns down). D has fallen by
+# then: the word line at 1.0 ns, the bitline falls 0.15 / 0.5 = 0.3 V on
+# 64 fF at 96 uA in 0.2 ns, and the sense takes 0.3 ns, so 1.5 ns.
 lassign [model_run [file join $test::root tests cases model known.params]] status out
 test::equal "runs" $status 0
 test::equal "every word right" [test::figure $out word_errors] 0
-test::near "1 after 0" [test::figure $out access_01_ns] 0.97 0.002
-test::near "0 after 0" [test::figure $out access_00_ns] 2.05 0.002
-test::near "0 after 1" [test::figure $out access_10_ns] 2.05 0.002
+test::near "1 after 0" [test::figure $out access_01_ns] 1.97 0.002
+test::near "0 after 1" [test::figure $out access_10_ns] 1.85 0.002
+test::near "0 after 0, Q0 holds" [test::figure $out access_00_ns] 0 1e-6
 
-# 1 + 16 x 0.1 + 2 nA asleep, and 1 + 60 + 10 + 16 x 5 + 9 uA at 1.8 V reading
+# 1 + 16 x 0.1 + 2 nA asleep, and 1 + 60 + 10 + 8 + 16 x 5 + 9 uA at 1.8 V reading
 test::near "power-down current" [test::figure $out i_pd_ua] 0.0046 1e-6
-test::near "read power" [test::figure $out p_read_mw] 0.2880 1e-5
+test::near "read power" [test::figure $out p_read_mw] 0.3024 1e-5
 
-# half the cell current against the keeper doubles the bitline time
+# Half the cell current doubles the bitline time, so D falls at 1.7 ns,
+# after the strobe, and QL follows it 0.1 ns later.
 lassign [model_run [params_with {i_cell 52e-6}]] status out
-test::near "half the cell current" [test::figure $out access_00_ns] 2.25 0.002
+test::near "half the cell current, 0 after 1" [test::figure $out access_10_ns] 1.95 0.002
+test::near "half the cell current, 0 after 0 holds" [test::figure $out access_00_ns] 0 1e-6
+
+# At a quarter D falls at 2.1 ns, so a 0 after 0 first shows the 1 that the
+# strobe let through and falls back at 2.1 + 0.1 + 0.15 ns.
+lassign [model_run [params_with {i_cell 28e-6}]] status out
+test::near "quarter cell current, 0 after 0" [test::figure $out access_00_ns] 2.35 0.002
+test::equal "quarter cell current, words right" [test::figure $out word_errors] 0
+
+# X below trip at the word line decides there, whatever the cell current
+lassign [model_run [params_with {step_v -0.02 i_cell 28e-6}]] status out
+test::near "X below trip, 0 after 1" [test::figure $out access_10_ns] 1.85 0.002
+
+# a cell weaker than the keeper never reads 0, even from below trip
+lassign [model_run [params_with {step_v -0.02 i_cell 3e-6}]] status out
+test::equal "cell under the keeper reads wrong" [expr {[test::figure $out word_errors] > 0}] 1
 
 # a keeper weaker than fifteen leaking cells loses every lone 1
 lassign [model_run [params_with {i_off 1e-6}]] status out
@@ -63,9 +79,15 @@ test::equal "weak keeper reads wrong" [expr {[test::figure $out word_errors] > 0
 lassign [model_run [params_with {v_pre 0.25}]] status out
 test::equal "no 0 from a low pre-charge" [expr {[test::figure $out word_errors] > 0}] 1
 
-# a missing, an unknown and an unreadable parameter stop the model
+# a missing, an unknown and an unreadable parameter, and a missing file, stop the model
 lassign [model_run [params_with {t_iso_dn {}}]] status out
 test::equal "unreadable line stops" [test::figure $out words] ""
+set file [params_with {}]
+set handle [open $file]; set text [read $handle]; close $handle
+regsub -line {^t_clk_le .*\n} $text "" text
+set file [test::write short.params $text]
+lassign [model_run $file] status out
+test::equal "missing parameter stops" [test::figure $out words] ""
 set file [params_with {}]
 set handle [open $file a]; puts $handle "t_extra 1.0"; close $handle
 lassign [model_run $file] status out

@@ -26,19 +26,14 @@ test::equal "wrong check fails" [catch {model_params::check {reads_ok 0} reads_o
 
 # ---- parameter file --------------------------------------------------------
 # Units move from ps, uA and nA to ns and A, and the share from percent.
-set timing {t_clk_kick_ps 550 t_clk_wl_ps 900 t_clk_le_ps 525 t_clk_le_fall_ps 245}
-set header {t_vddr95_ns 3.25 t_vddr_off_ns 7.5 vddr_pg_pct 97.5}
-set iso    {q_rise_delay_ps 112 q_fall_delay_ps 147 sleep_to_q_ps 94}
-set column {bl_wl00 1.2 step00_mv 146 couple 0.45 t_sense_up3_ps 118
-            t_sense_dn00_ps 516 t_latch_up_ps 238 t_latch_dn_ps 200 bl_weak_slope 4e8}
+set timing {t_clk_wl_ps 590 t_clk_le_ps 1190 t_clk_le_fall_ps 450 i_vddr_ua 67 i_replica_ua 14}
+set header {t_vddr95_ns 3.25 t_vddr_off_ns 7.5 vddr_pg_pct 97.5 i_sleep_ua 0.001 i_awake_pgood_ua 0.5}
+set iso    {q_rise_delay_ps 112 q_fall_delay_ps 147 sleep_to_q_ps 94 i_sleep_ql0_ua 0.0002}
+set column {bl_wl00 1.2 step00_mv -17 couple 0.45 t_sense_dn00_ps 161
+            t_latch_up_ps 81 t_latch_dn_ps 50 bl_weak_slope 4e8 i_column_ua 5}
 set cell   {i_cell_ua 168 i_keep_ua 2.7 i_off_na 0.002 i_weak_ua 28 i_keep_weak_ua 2}
 set decoder {i_vddr_ua 12}
 set seq    {i_pd_ua 0.002 p_read_uw 18}
-dict set timing i_vddr_ua 67
-dict set header i_sleep_ua 0.001
-dict set header i_awake_pgood_ua 0.5
-dict set iso i_sleep_ql0_ua 0.0002
-dict set column i_column_ua 5
 set file [file join $test::scratch agorom.params]
 model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell
 set handle [open $file]; set text [read $handle]; close $handle
@@ -46,26 +41,41 @@ set values [dict create]
 foreach line [split $text "\n"] {
     if {[regexp {^(\w+)\s+(\S+)\s+#} $line -> name value]} { dict set values $name $value }
 }
-test::equal "30 parameters" [dict size $values] 30
+test::equal "29 parameters" [dict size $values] 29
 test::near "power to current" [dict get $values i_read_seq] 10e-6 1e-12
-test::near "ps to ns" [dict get $values t_clk_wl] 0.9 1e-9
-test::near "mV to V" [dict get $values step_v] 0.146 1e-9
+test::near "ps to ns" [dict get $values t_clk_le] 1.19 1e-9
+test::near "strobe fall" [dict get $values t_clk_le_fall] 0.45 1e-9
+test::near "latch rising" [dict get $values t_latch_up] 0.081 1e-9
+test::near "latch falling" [dict get $values t_latch_dn] 0.050 1e-9
+test::near "mV to V, negative kept" [dict get $values step_v] -0.017 1e-9
 test::near "uA to A" [dict get $values i_cell] 168e-6 1e-12
+test::near "replica apart from the timing block" [dict get $values i_read_replica] 14e-6 1e-12
+test::near "timing block" [dict get $values i_read_timing] 67e-6 1e-12
 test::near "nA to A" [dict get $values i_off] 2e-12 1e-16
 test::near "percent to share" [dict get $values pg_ratio] 0.975 1e-9
 test::near "bitline load, 26 uA at 0.4 V/ns" [dict get $values c_bl] 65e-15 1e-18
 test::equal "source named" [regexp -line {^couple .*# column.sp couple$} $text] 1
+test::equal "strobe source named" [regexp -line {^t_clk_le .*# timing.sp t_clk_le_ps$} $text] 1
 test::equal "missing figure fails" [catch {model_params::write $file tt 1.8 {} $decoder $header $iso $seq $column $cell}] 1
+dict unset timing i_replica_ua
+test::equal "missing replica current fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
+dict set timing i_replica_ua 14
 dict set column couple -0.45
 test::equal "negative value fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
+dict set column couple 0.45
+dict set column t_latch_dn_ps 0
+test::equal "zero delay fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
 
 # ---- model access ----------------------------------------------------------
-# Half the 10-90% time is added to each read, the rise time to a rising read.
-set model {access_00_ns 1.9 access_01_ns 1.0 access_10_ns 1.8}
-test::near "0 after 0 worst" [model_params::model_access $model 0.2 0.1] 1.95 1e-9
-set model {access_00_ns 1.0 access_01_ns 1.9 access_10_ns 1.8}
+# The worst of the 1 after 0 and the 0 after 1, each with half its own
+# 10-90% time. A 0 after 0 in which Q0 holds is not timed.
+set model {access_00_ns 0 access_01_ns 1.9 access_10_ns 1.8}
 test::near "1 after 0 worst, rise time" [model_params::model_access $model 0.2 0.1] 2.0 1e-9
-set model {access_00_ns 1.0 access_01_ns 1.1 access_10_ns 1.9}
-test::near "0 after 1 worst, last" [model_params::model_access $model 0.2 0.1] 1.95 1e-9
-set model {access_00_ns 1.0 access_01_ns -1 access_10_ns 1.9}
+set model {access_00_ns 0 access_01_ns 1.8 access_10_ns 1.9}
+test::near "0 after 1 worst, fall time" [model_params::model_access $model 0.2 0.1] 1.95 1e-9
+set model {access_00_ns 0 access_01_ns 1.85 access_10_ns 1.9}
+test::near "edges not swapped" [model_params::model_access $model 0.2 0.02] 1.95 1e-9
+set model {access_00_ns 0 access_01_ns -1 access_10_ns 1.9}
 test::equal "missing read fails" [catch {model_params::model_access $model 0.2 0.1}] 1
+set model {access_00_ns 0 access_10_ns 1.9}
+test::equal "absent read fails" [catch {model_params::model_access $model 0.2 0.1}] 1

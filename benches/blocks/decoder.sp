@@ -29,7 +29,7 @@ XBUF3 a3_in 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_1
 
 * block under test
 XDECODER a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
-+ wl12 wl13 wl14 wl15 vddr 0 agorom_decoder
++ wl12 wl13 wl14 wl15 rwl vddr 0 agorom_decoder
 
 * wire loads
 CA0   a0   0 10f   $ estimate, wire from the sequencer
@@ -55,10 +55,11 @@ CWL12 wl12 0 21.2f $ estimate
 CWL13 wl13 0 21.2f $ estimate
 CWL14 wl14 0 21.2f $ estimate
 CWL15 wl15 0 21.2f $ estimate
+CRWL  rwl  0 21f   $ estimate, 16 unprogrammed gates on the replica row, wire
 
 .control
 set num_threads=1
-save wlen a0 a1 a2 a3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddr vvddr#branch
+save wlen rwl a0 a1 a2 a3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddr vvddr#branch
 tran 2p 120n 0 20p
 
 let vsupply = -1
@@ -106,6 +107,14 @@ foreach address $addresses
   end
   if wl_up > window_stop | wl_down > window_stop
     let wl_errors = wl_errors + 1
+  end
+
+  * replica row, one full swing at every address
+  let replica_peak = -1
+  meas tran replica_peak max v(rwl) from=$&window_start to=$&window_stop
+  if replica_peak < 0.9*vsupply
+    let wl_errors = wl_errors + 1
+    echo "replica row low with address $address"
   end
 
   * every row, selected one full swing, others quiet

@@ -2,9 +2,9 @@ agorom model characterisation of the bitcell and keeper currents
 * ----------------------------------------------------------------------------
 * cell.sp              cell on and off current, keeper current, at vbl
 * ----------------------------------------------------------------------------
-* vbl, the bitline level midway through a 0-read, and vblw, midway through
-* the column run's slope under a cell at 55% of VDDR, are set by the model
-* bench from the column run.
+* vbl, the bitline level midway from the word line to D's fall in a 0-read,
+* and vblw, midway through the column run's slope under a cell at 55% of
+* VDDR, are set by the model bench from the column run.
 
 * supplies
 VDDR VDDR 0 {vdd}
