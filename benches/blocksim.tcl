@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # blocksim.tcl  design-time runner for block decks at one corner
 # ----------------------------------------------------------------------------
-# Usage: tclsh benches/blocksim.tcl DECK [CORNER]
+# Usage: tclsh benches/blocksim.tcl DECK [CORNER [FOLDER]]
 # The deck is a plain ngspice deck without models, as signoff runs them.
 # This runner adds the kit models, the corner's supply and temperature and
-# the project blocks that it names, then runs ngspice in build/blocksim/DECK/CORNER.
+# the project blocks that it names, then runs ngspice in FOLDER, by default
+# build/blocksim/DECK/CORNER.
 
 set corners {
     tt      {tt 1.80  27}
@@ -16,7 +17,7 @@ set corners {
 }
 
 if {[llength $argv] < 1} {
-    puts stderr "usage: blocksim.tcl DECK \[CORNER\]"
+    puts stderr "usage: blocksim.tcl DECK \[CORNER \[FOLDER\]\]"
     exit 2
 }
 set deck   [lindex $argv 0]
@@ -31,6 +32,7 @@ set root    [file normalize [file dirname [info script]]/..]
 set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set name    [file rootname [file tail $deck]]
 set rundir  [file join $root build blocksim $name $corner]
+if {[llength $argv] > 2} { set rundir [file normalize [lindex $argv 2]] }
 file mkdir $rundir
 
 # deck text

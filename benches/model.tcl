@@ -116,7 +116,7 @@ puts $handle $output
 close $handle
 if {$status} { fail "vvp failed (see [file join $rundir model.log])" }
 
-set model [model_params::figures $output {words word_errors wake_ns access_01_ns access_10_ns ready i_pd_ua p_read_mw}]
+set model [model_params::figures $output {words word_errors wake_ns access_01_ns access_10_ns ready i_pd_ua p_read_mw i_ready_ua}]
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -146,4 +146,5 @@ puts [format "model_wake_ns = %.3f" [dict get $model wake_ns]]
 puts [format "model_word_errors = %d" [dict get $model word_errors]]
 puts [format "model_i_pd_ua = %.4f" [dict get $model i_pd_ua]]
 puts [format "model_p_read_mw = %.4f" [dict get $model p_read_mw]]
+puts [format "model_i_ready_ua = %.3f" [dict get $model i_ready_ua]]
 if {[dict get $model word_errors] != 0} { fail "the model read [dict get $model word_errors] words wrong" }

@@ -98,6 +98,8 @@ proc model_params::write {path corner vdd timing decoder header iso seq column c
         i_read_replica {*}[model_params::from $timing  timing.sp  i_replica_ua     1e-6] \
         i_read_column  {*}[model_params::from $column  column.sp  i_column_ua      1e-6] \
         i_read_seq     [expr {$p_seq * 1e-6 / $vdd}]            "seq.sp p_read_uw / vdd" \
+        i_ready_column {*}[model_params::from $timing  timing.sp  i_column_ready_ua  1e-6] \
+        i_ready_replica {*}[model_params::from $timing timing.sp  i_replica_ready_ua 1e-6] \
     ]
 
     set handle [open $path w]

@@ -65,6 +65,8 @@ module agorom #(
     real i_read_replica;   // replica column, reads at 50 MHz, A
     real i_read_column;    // one column, reads at 50 MHz, A
     real i_read_seq;       // sequencer while reading, A
+    real i_ready_column;   // one column after READY, auto-zero gate held open, A
+    real i_ready_replica;  // replica column after READY, A
 
     // A read is modelled only with the rail at the bound that the wake bench
     // checks at the first AZ fall. Below it Q is unknown.
@@ -81,57 +83,70 @@ module agorom #(
     logic [15:0] code [0:15];
     logic        ready_to_run = 1'b0;
 
+    // Icarus crashes on a queue declared inside an automatic task, so the
+    // names already read are kept here.
+    string       names_read [$];
+
     task automatic read_params;
-        string path, line, name;
+        string path, line, name, rest;
         real   value;
-        int    handle, fields, found;
+        int    handle, fields;
 
         path = PARAMS;
         void'($value$plusargs("agorom_params=%s", path));
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "agorom: no parameter file %s", path);
 
-        found = 0;
+        // A line is a name, a number and an optional comment. Anything else
+        // after the number, or a name given twice, stops the model.
         while (!$feof(handle)) begin
             line = "";
+            rest = "";
             void'($fgets(line, handle));
             if (line.len() == 0 || line.substr(0, 0) == "#" || line.substr(0, 0) == "\n") continue;
-            fields = $sscanf(line, "%s %f", name, value);
-            if (fields != 2) $fatal(1, "agorom: unreadable line in %s: %s", path, line);
-            found++;
-            if      (name == "vdd"           ) vdd            = value;
-            else if (name == "t_vddr95"      ) t_vddr95       = value;
-            else if (name == "t_vddr_off"    ) t_vddr_off     = value;
-            else if (name == "pg_ratio"      ) pg_ratio       = value;
-            else if (name == "t_clk_wl"      ) t_clk_wl       = value;
-            else if (name == "t_clk_le"      ) t_clk_le       = value;
-            else if (name == "t_clk_le_fall" ) t_clk_le_fall  = value;
-            else if (name == "v_pre"         ) v_pre          = value;
-            else if (name == "step_v"        ) step_v         = value;
-            else if (name == "couple"        ) couple         = value;
-            else if (name == "t_sense_dn"    ) t_sense_dn     = value;
-            else if (name == "t_latch_up"    ) t_latch_up     = value;
-            else if (name == "t_latch_dn"    ) t_latch_dn     = value;
-            else if (name == "i_cell"        ) i_cell         = value;
-            else if (name == "i_keep"        ) i_keep         = value;
-            else if (name == "i_off"         ) i_off          = value;
-            else if (name == "c_bl"          ) c_bl           = value;
-            else if (name == "t_iso_up"      ) t_iso_up       = value;
-            else if (name == "t_iso_dn"      ) t_iso_dn       = value;
-            else if (name == "t_sleep_q"     ) t_sleep_q      = value;
-            else if (name == "i_pd_rail"     ) i_pd_rail      = value;
-            else if (name == "i_pd_clamp"    ) i_pd_clamp     = value;
-            else if (name == "i_pd_seq"      ) i_pd_seq       = value;
-            else if (name == "i_awake"       ) i_awake        = value;
-            else if (name == "i_read_timing" ) i_read_timing  = value;
-            else if (name == "i_read_decoder") i_read_decoder = value;
-            else if (name == "i_read_replica") i_read_replica = value;
-            else if (name == "i_read_column" ) i_read_column  = value;
-            else if (name == "i_read_seq"    ) i_read_seq     = value;
+            fields = $sscanf(line, "%s %f %s", name, value, rest);
+            if (fields < 2 || (fields == 3 && rest.substr(0, 0) != "#"))
+                $fatal(1, "agorom: unreadable line in %s: %s", path, line);
+            foreach (names_read[index])
+                if (names_read[index] == name) $fatal(1, "agorom: %s given twice in %s", name, path);
+            names_read.push_back(name);
+
+            if      (name == "vdd"            ) vdd             = value;
+            else if (name == "t_vddr95"       ) t_vddr95        = value;
+            else if (name == "t_vddr_off"     ) t_vddr_off      = value;
+            else if (name == "pg_ratio"       ) pg_ratio        = value;
+            else if (name == "t_clk_wl"       ) t_clk_wl        = value;
+            else if (name == "t_clk_le"       ) t_clk_le        = value;
+            else if (name == "t_clk_le_fall"  ) t_clk_le_fall   = value;
+            else if (name == "v_pre"          ) v_pre           = value;
+            else if (name == "step_v"         ) step_v          = value;
+            else if (name == "couple"         ) couple          = value;
+            else if (name == "t_sense_dn"     ) t_sense_dn      = value;
+            else if (name == "t_latch_up"     ) t_latch_up      = value;
+            else if (name == "t_latch_dn"     ) t_latch_dn      = value;
+            else if (name == "i_cell"         ) i_cell          = value;
+            else if (name == "i_keep"         ) i_keep          = value;
+            else if (name == "i_off"          ) i_off           = value;
+            else if (name == "c_bl"           ) c_bl            = value;
+            else if (name == "t_iso_up"       ) t_iso_up        = value;
+            else if (name == "t_iso_dn"       ) t_iso_dn        = value;
+            else if (name == "t_sleep_q"      ) t_sleep_q       = value;
+            else if (name == "i_pd_rail"      ) i_pd_rail       = value;
+            else if (name == "i_pd_clamp"     ) i_pd_clamp      = value;
+            else if (name == "i_pd_seq"       ) i_pd_seq        = value;
+            else if (name == "i_awake"        ) i_awake         = value;
+            else if (name == "i_read_timing"  ) i_read_timing   = value;
+            else if (name == "i_read_decoder" ) i_read_decoder  = value;
+            else if (name == "i_read_replica" ) i_read_replica  = value;
+            else if (name == "i_read_column"  ) i_read_column   = value;
+            else if (name == "i_read_seq"     ) i_read_seq      = value;
+            else if (name == "i_ready_column" ) i_ready_column  = value;
+            else if (name == "i_ready_replica") i_ready_replica = value;
             else $fatal(1, "agorom: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (found != 29) $fatal(1, "agorom: %0d parameters in %s, 29 expected", found, path);
+        if (names_read.size() != 31)
+            $fatal(1, "agorom: %0d parameters in %s, 31 expected", names_read.size(), path);
     endtask
 
     task automatic read_code;
@@ -193,14 +208,17 @@ module agorom #(
     // Supply current
     // ------------------------------------------------------------------------
     // VDD current in each state, for power estimates. The charging of the
-    // rail at a wake is not modelled.
+    // rail at a wake is not modelled. Once READY holds the auto-zero gates
+    // open, every data stage draws its load's current, since the sense's
+    // footer is off and Y rests high.
     real i_vdd = 0.0;
 
-    always @(SLEEP or RDEN or ready_to_run)
+    always @(SLEEP or RDEN or READY or ready_to_run)
         if (!ready_to_run)         i_vdd = 0.0;
         else if (SLEEP !== 1'b0)   i_vdd = i_pd_rail + 16 * i_pd_clamp + i_pd_seq;
         else if (RDEN === 1'b1)    i_vdd = i_awake + i_read_timing + i_read_decoder + i_read_replica
                                            + 16 * i_read_column + i_read_seq;
+        else if (READY === 1'b1)   i_vdd = i_awake + i_pd_seq + 16 * i_ready_column + i_ready_replica;
         else                       i_vdd = i_awake + i_pd_seq;
 
     // ------------------------------------------------------------------------
@@ -241,7 +259,6 @@ module agorom #(
     always @(posedge CLK) if (RDEN === 1'b1 && ready_to_run) begin
         rail_at_read = vddr;
         develop      = develop_time(rail_at_read);
-        LE <= #(t_clk_le) 1'b1;
         for (int b = 0; b < 16; b++) begin
             one = (^A === 1'bx) ? 1'bx : code[A][b];
             if (rail_at_read < RAIL_FOR_READ * vdd || one === 1'bx) begin
@@ -257,8 +274,24 @@ module agorom #(
         end
     end
 
-    // The strobe closes at CLK's fall, before AZ returns D high.
-    always @(negedge CLK) if (LE === 1'b1) LE <= #(t_clk_le_fall) 1'b0;
+    // ------------------------------------------------------------------------
+    // Strobe
+    // ------------------------------------------------------------------------
+    // The replica column reads its own programmed cell at every read, and
+    // its 0 opens the latches. LE is gated by the clock, so a strobe that
+    // would land after CLK's fall never opens them. LE closes at CLK's fall,
+    // before AZ returns D high. D is set high again at the next read's CLK
+    // rise, with the latches closed.
+    logic strobe = 1'b0;
+
+    always @(posedge CLK) if (RDEN === 1'b1 && ready_to_run) begin
+        strobe = 1'b0;
+        strobe <= #(t_clk_le) 1'b1;
+    end
+
+    always @(posedge strobe) if (CLK === 1'b1) LE = 1'b1;
+
+    always @(negedge CLK) LE <= #(t_clk_le_fall) 1'b0;
 
     // ------------------------------------------------------------------------
     // Latches and output clamps

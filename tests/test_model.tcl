@@ -47,9 +47,12 @@ test::near "1 after 0" [test::figure $out access_01_ns] 1.97 0.002
 test::near "0 after 1" [test::figure $out access_10_ns] 1.85 0.002
 test::near "0 after 0, Q0 holds" [test::figure $out access_00_ns] 0 1e-6
 
-# 1 + 16 x 0.1 + 2 nA asleep, and 1 + 60 + 10 + 8 + 16 x 5 + 9 uA at 1.8 V reading
+# 1 + 16 x 0.1 + 2 nA asleep, 1 + 60 + 10 + 8 + 16 x 5 + 9 uA at 1.8 V
+# reading, and 1 uA + 2 nA + 16 x 4 + 4 uA once READY holds the auto-zero
+# gates open
 test::near "power-down current" [test::figure $out i_pd_ua] 0.0046 1e-6
 test::near "read power" [test::figure $out p_read_mw] 0.3024 1e-5
+test::near "current after READY" [test::figure $out i_ready_ua] 69.002 1e-4
 
 # Half the cell current doubles the bitline time, so D falls at 1.7 ns,
 # after the strobe, and QL follows it 0.1 ns later.
@@ -62,6 +65,11 @@ test::near "half the cell current, 0 after 0 holds" [test::figure $out access_00
 lassign [model_run [params_with {i_cell 28e-6}]] status out
 test::near "quarter cell current, 0 after 0" [test::figure $out access_00_ns] 2.35 0.002
 test::equal "quarter cell current, words right" [test::figure $out word_errors] 0
+
+# A strobe later than CLK's 10 ns high half never opens the latches, so Q
+# keeps the unknown state of the wake.
+lassign [model_run [params_with {t_clk_le 10.5}]] status out
+test::equal "strobe after CLK fall reads nothing" [test::figure $out word_errors] 16
 
 # X below trip at the word line decides there, whatever the cell current
 lassign [model_run [params_with {step_v -0.02 i_cell 28e-6}]] status out
@@ -92,5 +100,13 @@ set file [params_with {}]
 set handle [open $file a]; puts $handle "t_extra 1.0"; close $handle
 lassign [model_run $file] status out
 test::equal "unknown name stops" [test::figure $out words] ""
+set file [params_with {}]
+set handle [open $file a]; puts $handle "t_clk_wl 1.0"; close $handle
+lassign [model_run $file] status out
+test::equal "name given twice stops" [test::figure $out words] ""
+lassign [model_run [params_with {t_clk_le {1.6 ns}}]] status out
+test::equal "text after the value stops" [test::figure $out words] ""
+lassign [model_run [params_with {t_clk_le {1.6 # timing.sp t_clk_le_ps}}]] status out
+test::equal "comment after the value read" [test::figure $out word_errors] 0
 lassign [model_run [file join $test::scratch none.params]] status out
 test::equal "missing file stops" [test::figure $out words] ""

@@ -26,7 +26,8 @@ test::equal "wrong check fails" [catch {model_params::check {reads_ok 0} reads_o
 
 # ---- parameter file --------------------------------------------------------
 # Units move from ps, uA and nA to ns and A, and the share from percent.
-set timing {t_clk_wl_ps 590 t_clk_le_ps 1190 t_clk_le_fall_ps 450 i_vddr_ua 67 i_replica_ua 14}
+set timing {t_clk_wl_ps 590 t_clk_le_ps 1190 t_clk_le_fall_ps 450 i_vddr_ua 67 i_replica_ua 14
+            i_column_ready_ua 7.1 i_replica_ready_ua 7.2}
 set header {t_vddr95_ns 3.25 t_vddr_off_ns 7.5 vddr_pg_pct 97.5 i_sleep_ua 0.001 i_awake_pgood_ua 0.5}
 set iso    {q_rise_delay_ps 112 q_fall_delay_ps 147 sleep_to_q_ps 94 i_sleep_ql0_ua 0.0002}
 set column {bl_wl00 1.2 step00_mv -17 couple 0.45 t_sense_dn00_ps 161
@@ -41,7 +42,7 @@ set values [dict create]
 foreach line [split $text "\n"] {
     if {[regexp {^(\w+)\s+(\S+)\s+#} $line -> name value]} { dict set values $name $value }
 }
-test::equal "29 parameters" [dict size $values] 29
+test::equal "31 parameters" [dict size $values] 31
 test::near "power to current" [dict get $values i_read_seq] 10e-6 1e-12
 test::near "ps to ns" [dict get $values t_clk_le] 1.19 1e-9
 test::near "strobe fall" [dict get $values t_clk_le_fall] 0.45 1e-9
@@ -51,6 +52,8 @@ test::near "mV to V, negative kept" [dict get $values step_v] -0.017 1e-9
 test::near "uA to A" [dict get $values i_cell] 168e-6 1e-12
 test::near "replica apart from the timing block" [dict get $values i_read_replica] 14e-6 1e-12
 test::near "timing block" [dict get $values i_read_timing] 67e-6 1e-12
+test::near "column after READY" [dict get $values i_ready_column] 7.1e-6 1e-12
+test::near "replica after READY" [dict get $values i_ready_replica] 7.2e-6 1e-12
 test::near "nA to A" [dict get $values i_off] 2e-12 1e-16
 test::near "percent to share" [dict get $values pg_ratio] 0.975 1e-9
 test::near "bitline load, 26 uA at 0.4 V/ns" [dict get $values c_bl] 65e-15 1e-18
@@ -60,6 +63,9 @@ test::equal "missing figure fails" [catch {model_params::write $file tt 1.8 {} $
 dict unset timing i_replica_ua
 test::equal "missing replica current fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
 dict set timing i_replica_ua 14
+dict unset timing i_column_ready_ua
+test::equal "missing current after READY fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
+dict set timing i_column_ready_ua 7.1
 dict set column couple -0.45
 test::equal "negative value fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
 dict set column couple 0.45

@@ -1,6 +1,6 @@
-agorom_decoder word-line delay and one-hot check
+agorom_decoder word-line delay, one-hot and replica row check
 * ----------------------------------------------------------------------------
-* decoder.sp  word-line delay and one-hot check of agorom_decoder
+* decoder.sp  word lines, replica row and one-hot check of agorom_decoder
 * ----------------------------------------------------------------------------
 
 * supplies
@@ -77,6 +77,8 @@ let wl_errors = 0
 let t_wlen_wl_ps = 0
 let t_wlen_wl_min_ps = 1e6
 let t_wlen_wl_fall_ps = 0
+let t_wlen_rwl_ps = 0
+let t_wlen_rwl_fall_ps = 0
 let i_average = 1
 foreach address $addresses
   let window_start = 20e-9*cycle
@@ -110,11 +112,26 @@ foreach address $addresses
   end
 
   * replica row, one full swing at every address
+  let rwl_up = -1
+  let rwl_down = -1
   let replica_peak = -1
+  meas tran rwl_up       when v(rwl)=$&half rise=1 td=$&window_start
+  meas tran rwl_down     when v(rwl)=$&half fall=1 td=$&window_start
   meas tran replica_peak max v(rwl) from=$&window_start to=$&window_stop
-  if replica_peak < 0.9*vsupply
+  if rwl_up < 0 | rwl_down < 0 | replica_peak < -0.5
+    let meas_failures = meas_failures + 1
+  end
+  let rise_ps = (rwl_up - wlen_up)*1e12
+  let fall_ps = (rwl_down - wlen_down)*1e12
+  if rise_ps > t_wlen_rwl_ps
+    let t_wlen_rwl_ps = rise_ps
+  end
+  if fall_ps > t_wlen_rwl_fall_ps
+    let t_wlen_rwl_fall_ps = fall_ps
+  end
+  if replica_peak < 0.9*vsupply | rwl_up > window_stop | rwl_down > window_stop
     let wl_errors = wl_errors + 1
-    echo "replica row low with address $address"
+    echo "replica row wrong with address $address"
   end
 
   * every row, selected one full swing, others quiet
@@ -144,7 +161,8 @@ if i_average > 0
 end
 let i_vddr_ua = -i_average*1e6
 
-print t_wlen_wl_ps t_wlen_wl_min_ps t_wlen_wl_fall_ps i_vddr_ua cycle wl_errors meas_failures
+print t_wlen_wl_ps t_wlen_wl_min_ps t_wlen_wl_fall_ps t_wlen_rwl_ps t_wlen_rwl_fall_ps
+print i_vddr_ua cycle wl_errors meas_failures
 .endc
 
 .end

@@ -1,24 +1,34 @@
-agorom_timing phase order and delays
+agorom_timing phase order, strobe and idle levels
 * ----------------------------------------------------------------------------
 * timing.sp  phase order, strobe and current of agorom_timing
 * ----------------------------------------------------------------------------
 
-* supplies, the timing block, the decoder and the replica apart
+* ---- supplies --------------------------------------------------------------
+* The timing block, the decoder, the replica and the data column each have
+* their own source, so that their currents are measured apart.
 VVDDR vddr 0 {vdd}
 VDEC  vdec 0 {vdd}
 VREP  vrep 0 {vdd}
+VCOL  vcol 0 {vdd}
 VHIGH high 0 {vdd}
 
-* clock, 50 MHz through 50 ohm
+* ---- stimulus --------------------------------------------------------------
+* CLK at 50 MHz through 50 ohm, rising at 5 ns and every 20 ns after
 VCLK clock_source 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
 RCLK clock_source clk 50
 
-* RDEN from a sequencer flop, dropped after the third CLK fall
-VRDEN rden_source 0 PWL(0 {vdd} 55.6n {vdd} 55.8n 0)
-RRDEN rden_source rden 1k
+* RDEN rises after the first CLK fall, so seven reads follow one idle cycle
+* of auto-zero, rising at 25 ns to 145 ns. RDEN falls and READY rises at the
+* seventh CLK fall, as the sequencer drives them from one flop, READY one
+* gate later. CLK keeps running, so the idle levels are seen with CLK high
+* both before the first read and after READY.
+VRDEN  rden_source  0 PWL(0 0 15.6n 0 15.8n {vdd} 155.6n {vdd} 155.8n 0)
+RRDEN  rden_source  rden 1k
+VREADY ready_source 0 PWL(0 0 155.8n 0 156.0n {vdd})
+RREADY ready_source ready 1k
 
-* block under test
-XTIMING clk rden rd az azb kick pre wlen foot hold le leb vddr 0 agorom_timing
+* ---- blocks ----------------------------------------------------------------
+XTIMING clk rden ready rd az azb kick pre wlen foot hold le leb vddr 0 agorom_timing
 
 * decoder on WLEN, row 5 selected
 RA0 high a0 1k
@@ -31,225 +41,384 @@ XDECODER a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 * replica column, whose 0 sets the strobe
 XREPLICA rwl az azb kick pre foot hold rd vrep 0 agorom_replica
 
-* ---- loads -----------------------------------------------------------------
-* Sixteen columns and 10 fF of wire on each line. The replica is the
-* seventeenth column and loads the lines itself.
-CAZ   az   0 82f   $ estimate, 16 x 4.5 fF auto-zero gate and keeper gate, wire
-CAZB  azb  0 58f   $ estimate, 16 x 3 fF auto-zero PMOS and data footer, wire
-CKICK kick 0 202f  $ estimate, 16 x 12 fF Ck and its plate, wire
-CPRE  pre  0 34f   $ estimate, 16 x 1.5 fF pre-charge gate, wire
-CFOOT foot 0 58f   $ estimate, 16 x 3 fF footer, wire
-CHOLD hold 0 125f  $ estimate, 16 x 7.5 fF of sense and data loads, wire
-CLE   le   0 30f   $ estimate, 16 x 1.25 fF latch gates, wire
-CLEB  leb  0 30f   $ estimate, 16 x 1.25 fF latch gates, wire
-CWLEN wlen 0 10f   $ estimate, wire to the decoder
-CRD   rd   0 5f    $ estimate, wire from the replica
+* ---- slowest data column ---------------------------------------------------
+* Every cell is programmed and the wiring is the drawn column's, so no code
+* gives a heavier bitline. It reads the 0 of row 5 on every read, and its
+* seventh read is a 0 after six 0s. The replica is the same column with
+* three more MIM units on its bitline.
+XD0  wl0  bl_data 0 agorom_cell_p
+XD1  wl1  bl_data 0 agorom_cell_p
+XD2  wl2  bl_data 0 agorom_cell_p
+XD3  wl3  bl_data 0 agorom_cell_p
+XD4  wl4  bl_data 0 agorom_cell_p
+XD5  wl5  bl_data 0 agorom_cell_p
+XD6  wl6  bl_data 0 agorom_cell_p
+XD7  wl7  bl_data 0 agorom_cell_p
+XD8  wl8  bl_data 0 agorom_cell_p
+XD9  wl9  bl_data 0 agorom_cell_p
+XD10 wl10 bl_data 0 agorom_cell_p
+XD11 wl11 bl_data 0 agorom_cell_p
+XD12 wl12 bl_data 0 agorom_cell_p
+XD13 wl13 bl_data 0 agorom_cell_p
+XD14 wl14 bl_data 0 agorom_cell_p
+XD15 wl15 bl_data 0 agorom_cell_p
+CDBL bl_data 0 15f $ estimate, bitline wiring of the drawn column
+CDX  x_data  0 15f $ estimate, X wiring of the drawn column
+XSENSE bl_data x_data y_data d_data az azb kick pre foot hold vcol 0 agorom_sense
+XLATCH d_data le leb ql_data vcol 0 agorom_latch
+CQL  ql_data 0 5f  $ estimate, output clamp's gate and wire
 
-* word lines, 16 cell gates and 10 fF of wire each
-CWL0  wl0  0 21.2f $ estimate
-CWL1  wl1  0 21.2f $ estimate
-CWL2  wl2  0 21.2f $ estimate
-CWL3  wl3  0 21.2f $ estimate
-CWL4  wl4  0 21.2f $ estimate
-CWL5  wl5  0 21.2f $ estimate
-CWL6  wl6  0 21.2f $ estimate
-CWL7  wl7  0 21.2f $ estimate
-CWL8  wl8  0 21.2f $ estimate
-CWL9  wl9  0 21.2f $ estimate
-CWL10 wl10 0 21.2f $ estimate
-CWL11 wl11 0 21.2f $ estimate
-CWL12 wl12 0 21.2f $ estimate
-CWL13 wl13 0 21.2f $ estimate
-CWL14 wl14 0 21.2f $ estimate
-CWL15 wl15 0 21.2f $ estimate
+* ---- phase line loads ------------------------------------------------------
+* Fifteen columns and 10 fF of wire on each line. The data column and the
+* replica load the lines themselves. A column's share is the charge that
+* its gates took over each line's edge at tt, as capacitance.
+CAZ   az   0 53.5f $ estimate, 15 x 2.9 fF, wire
+CAZB  azb  0 41.5f $ estimate, 15 x 2.1 fF, wire
+CKICK kick 0 133f  $ estimate, 15 x 8.2 fF, Ck in series with X, wire
+CPRE  pre  0 19.8f $ estimate, 15 x 0.65 fF, wire
+CFOOT foot 0 53.5f $ estimate, 15 x 2.9 fF, wire
+CHOLD hold 0 23.5f $ estimate, 15 x 0.9 fF, wire
+CLE   le   0 35.5f $ estimate, 15 x 1.7 fF, wire
+CLEB  leb  0 25f   $ estimate, 15 x 1.0 fF, wire
+CWLEN wlen 0 10f   $ estimate, wire to the decoder
+CRD   rd   0 10f   $ estimate, wire back across the array from the replica
+
+* word lines, 15 cell gates and 10 fF of wire each
+CWL0  wl0  0 20.5f $ estimate
+CWL1  wl1  0 20.5f $ estimate
+CWL2  wl2  0 20.5f $ estimate
+CWL3  wl3  0 20.5f $ estimate
+CWL4  wl4  0 20.5f $ estimate
+CWL5  wl5  0 20.5f $ estimate
+CWL6  wl6  0 20.5f $ estimate
+CWL7  wl7  0 20.5f $ estimate
+CWL8  wl8  0 20.5f $ estimate
+CWL9  wl9  0 20.5f $ estimate
+CWL10 wl10 0 20.5f $ estimate
+CWL11 wl11 0 20.5f $ estimate
+CWL12 wl12 0 20.5f $ estimate
+CWL13 wl13 0 20.5f $ estimate
+CWL14 wl14 0 20.5f $ estimate
+CWL15 wl15 0 20.5f $ estimate
 CRWL  rwl  0 21f   $ estimate, 16 unprogrammed gates on the replica row, wire
 
 .control
 set num_threads=1
-save clk rden rd az azb kick pre wlen foot hold le leb wl5 rwl vddr
-+ vvddr#branch vdec#branch vrep#branch
-tran 2p 80n 0 10p
+save clk rden ready rd az azb kick pre wlen foot hold le leb wl5 rwl d_data ql_data vddr
++ vvddr#branch vdec#branch vrep#branch vcol#branch
+tran 2p 180n 0 10p
 
 * supply and threshold
 let vsupply = -1
 meas tran vsupply find v(vddr) at=1n
 let half = vsupply/2
-
-* ---- rising edge at 25 ns --------------------------------------------------
-let clk_rise = -1
-let az_fall = -1
-let azb_rise = -1
-let pre_fall = -1
-let wlen_rise = -1
-let wl_rise = -1
-let rwl_rise = -1
-let kick_rise = -1
-let rd_fall = -1
-let le_rise = -1
-let leb_fall = -1
-let hold_rise = -1
-meas tran clk_rise  when v(clk)=$&half  rise=1 td=20n
-meas tran az_fall   when v(az)=$&half   fall=1 td=20n
-meas tran azb_rise  when v(azb)=$&half  rise=1 td=20n
-meas tran pre_fall  when v(pre)=$&half  fall=1 td=20n
-meas tran wlen_rise when v(wlen)=$&half rise=1 td=20n
-meas tran wl_rise   when v(wl5)=$&half  rise=1 td=20n
-meas tran rwl_rise  when v(rwl)=$&half  rise=1 td=20n
-meas tran kick_rise when v(kick)=$&half rise=1 td=20n
-meas tran rd_fall   when v(rd)=$&half   fall=1 td=20n
-meas tran le_rise   when v(le)=$&half   rise=1 td=20n
-meas tran leb_fall  when v(leb)=$&half  fall=1 td=20n
-meas tran hold_rise when v(hold)=$&half rise=1 td=20n
-
-* ---- falling edge at 35 ns -------------------------------------------------
-let clk_fall = -1
-let le_fall = -1
-let leb_rise = -1
-let hold_fall = -1
-let wlen_fall = -1
-let wl_fall = -1
-let rwl_fall = -1
-let pre_rise = -1
-let kick_fall = -1
-let az_rise = -1
-let azb_fall = -1
-meas tran clk_fall  when v(clk)=$&half  fall=1 td=30n
-meas tran le_fall   when v(le)=$&half   fall=1 td=30n
-meas tran leb_rise  when v(leb)=$&half  rise=1 td=30n
-meas tran hold_fall when v(hold)=$&half fall=1 td=30n
-meas tran wlen_fall when v(wlen)=$&half fall=1 td=30n
-meas tran wl_fall   when v(wl5)=$&half  fall=1 td=30n
-meas tran rwl_fall  when v(rwl)=$&half  fall=1 td=30n
-meas tran pre_rise  when v(pre)=$&half  rise=1 td=30n
-meas tran kick_fall when v(kick)=$&half fall=1 td=30n
-meas tran az_rise   when v(az)=$&half   rise=1 td=30n
-meas tran azb_fall  when v(azb)=$&half  fall=1 td=30n
-
-* ---- idle levels, CLK high with RDEN low -----------------------------------
-let foot_idle = -9
-let az_idle = -9
-let azb_idle = -9
-let pre_idle = -9
-let kick_idle = -9
-let wlen_idle = -9
-let le_idle = -9
-let leb_idle = -9
-let hold_idle = -9
-meas tran foot_idle find v(foot) at=70n
-meas tran az_idle   find v(az)   at=70n
-meas tran azb_idle  find v(azb)  at=70n
-meas tran pre_idle  find v(pre)  at=70n
-meas tran kick_idle find v(kick) at=70n
-meas tran wlen_idle find v(wlen) at=70n
-meas tran le_idle   find v(le)   at=70n
-meas tran leb_idle  find v(leb)  at=70n
-meas tran hold_idle find v(hold) at=70n
-
-* ---- supply currents over two read cycles ----------------------------------
-let i_average = 1
-let i_replica = 1
-meas tran i_average avg i(vvddr) from=5n to=45n
-meas tran i_replica avg i(vrep)  from=5n to=45n
-
-* ---- failed measurements ---------------------------------------------------
 let meas_failures = 0
-foreach name vsupply clk_rise az_fall azb_rise pre_fall wlen_rise wl_rise rwl_rise kick_rise rd_fall le_rise leb_fall hold_rise clk_fall le_fall leb_rise hold_fall wlen_fall wl_fall rwl_fall pre_rise kick_fall az_rise azb_fall
-  if $name < 0
+if vsupply < 0
+  let meas_failures = 1
+end
+
+* ----------------------------------------------------------------------------
+* Phase gaps of every read
+* ----------------------------------------------------------------------------
+* Each gap is the later edge minus the earlier one at half the supply, and
+* the smallest over the reads is kept. Each delay keeps its largest.
+
+* rising order: AZ and AZB, PRE, the word lines, KICK, RD, LEB and LE, then
+* HOLD. The data column's D must fall before LEB opens the latch's PMOS,
+* which passes a 0, and before LE.
+set rising_gaps = ( gap_az_pre_ps gap_azb_pre_ps gap_pre_wl_ps gap_pre_rwl_ps gap_wlen_kick_ps gap_wl_kick_ps gap_rwl_kick_ps gap_kick_rd_ps gap_rd_leb_ps gap_wlen_le_ps gap_d_leb_ps gap_d_le_ps gap_le_hold_ps )
+
+* falling order: LE and LEB, WLEN and the word lines, then PRE, KICK, and AZ
+* and AZB. HOLD must fall before AZ, D must stay low until the latch has
+* closed, and RD and D must be back high before the next CLK rise.
+set falling_gaps = ( gap_le_pre_fall_ps gap_leb_pre_fall_ps gap_wlen_pre_fall_ps gap_wl_pre_fall_ps gap_rwl_pre_fall_ps gap_pre_kick_fall_ps gap_kick_az_fall_ps gap_kick_azb_fall_ps gap_hold_az_fall_ps gap_le_d_fall_ps gap_leb_d_fall_ps gap_rd_clk_fall_ps gap_d_clk_fall_ps )
+
+* Two pairs leave the block side by side and are printed outside the order.
+* WLEN is taken from the input of the PRE driver, so the word lines, four
+* stages on, are what must follow PRE. LE and WLEN both fall straight from
+* the buffered clock.
+set side_rising  = ( gap_pre_wlen_ps )
+set side_falling = ( gap_le_wlen_fall_ps )
+
+set rising_delays  = ( t_clk_az_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps t_clk_rd_ps t_clk_d_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps t_rd_le_ps skew_az_azb_ps skew_leb_le_ps )
+set falling_delays = ( t_clk_le_fall_ps t_clk_hold_fall_ps t_clk_wlen_fall_ps t_clk_wl_fall_ps t_clk_pre_fall_ps t_clk_kick_fall_ps t_clk_az_fall_ps t_azb_rd_fall_ps t_azb_d_fall_ps )
+
+foreach name $rising_gaps $falling_gaps $side_rising $side_falling
+  let $name = 1e9
+end
+foreach name $rising_delays $falling_delays
+  let $name = -1e9
+end
+
+let data_errors = 0
+foreach read 1 2 3 4 5 6 7
+  let rise_from = 20e-9*$read
+  let fall_from = rise_from + 10e-9
+  let word_at = rise_from + 14.8e-9
+
+  * ---- rising edge ---------------------------------------------------------
+  let clk_rise = -1
+  let az_fall = -1
+  let azb_rise = -1
+  let pre_fall = -1
+  let wlen_rise = -1
+  let wl_rise = -1
+  let rwl_rise = -1
+  let kick_rise = -1
+  let rd_fall = -1
+  let d_fall = -1
+  let leb_fall = -1
+  let le_rise = -1
+  let hold_rise = -1
+  let ql_word = -9
+  meas tran clk_rise  when v(clk)=$&half    rise=1 td=$&rise_from
+  meas tran az_fall   when v(az)=$&half     fall=1 td=$&rise_from
+  meas tran azb_rise  when v(azb)=$&half    rise=1 td=$&rise_from
+  meas tran pre_fall  when v(pre)=$&half    fall=1 td=$&rise_from
+  meas tran wlen_rise when v(wlen)=$&half   rise=1 td=$&rise_from
+  meas tran wl_rise   when v(wl5)=$&half    rise=1 td=$&rise_from
+  meas tran rwl_rise  when v(rwl)=$&half    rise=1 td=$&rise_from
+  meas tran kick_rise when v(kick)=$&half   rise=1 td=$&rise_from
+  meas tran rd_fall   when v(rd)=$&half     fall=1 td=$&rise_from
+  meas tran d_fall    when v(d_data)=$&half fall=1 td=$&rise_from
+  meas tran leb_fall  when v(leb)=$&half    fall=1 td=$&rise_from
+  meas tran le_rise   when v(le)=$&half     rise=1 td=$&rise_from
+  meas tran hold_rise when v(hold)=$&half   rise=1 td=$&rise_from
+  meas tran ql_word   find v(ql_data) at=$&word_at
+  foreach name clk_rise az_fall azb_rise pre_fall wlen_rise wl_rise rwl_rise kick_rise rd_fall d_fall leb_fall le_rise hold_rise
+    if $name < 0
+      let meas_failures = meas_failures + 1
+      echo "read $read: no $name"
+    end
+  end
+  if ql_word < -1
     let meas_failures = meas_failures + 1
   end
-end
-foreach name foot_idle az_idle azb_idle pre_idle kick_idle wlen_idle le_idle leb_idle hold_idle
-  if $name < -1
-    let meas_failures = meas_failures + 1
+  if ql_word > half
+    let data_errors = data_errors + 1
+    echo "read $read: the data column's latch holds a 1"
+  end
+
+  let gap_az_pre_ps_read    = (pre_fall - az_fall)*1e12
+  let gap_azb_pre_ps_read   = (pre_fall - azb_rise)*1e12
+  let gap_pre_wlen_ps_read  = (wlen_rise - pre_fall)*1e12
+  let gap_pre_wl_ps_read    = (wl_rise - pre_fall)*1e12
+  let gap_pre_rwl_ps_read   = (rwl_rise - pre_fall)*1e12
+  let gap_wlen_kick_ps_read = (kick_rise - wlen_rise)*1e12
+  let gap_wl_kick_ps_read   = (kick_rise - wl_rise)*1e12
+  let gap_rwl_kick_ps_read  = (kick_rise - rwl_rise)*1e12
+  let gap_kick_rd_ps_read   = (rd_fall - kick_rise)*1e12
+  let gap_rd_leb_ps_read    = (leb_fall - rd_fall)*1e12
+  let gap_wlen_le_ps_read   = (le_rise - wlen_rise)*1e12
+  let gap_d_leb_ps_read     = (leb_fall - d_fall)*1e12
+  let gap_d_le_ps_read      = (le_rise - d_fall)*1e12
+  let gap_le_hold_ps_read   = (hold_rise - le_rise)*1e12
+
+  let t_clk_az_ps_read    = (az_fall - clk_rise)*1e12
+  let t_clk_pre_ps_read   = (pre_fall - clk_rise)*1e12
+  let t_clk_wlen_ps_read  = (wlen_rise - clk_rise)*1e12
+  let t_clk_wl_ps_read    = (wl_rise - clk_rise)*1e12
+  let t_clk_rwl_ps_read   = (rwl_rise - clk_rise)*1e12
+  let t_clk_kick_ps_read  = (kick_rise - clk_rise)*1e12
+  let t_clk_rd_ps_read    = (rd_fall - clk_rise)*1e12
+  let t_clk_d_ps_read     = (d_fall - clk_rise)*1e12
+  let t_clk_le_ps_read    = (le_rise - clk_rise)*1e12
+  let t_clk_hold_ps_read  = (hold_rise - clk_rise)*1e12
+  let t_wlen_wl_ps_read   = (wl_rise - wlen_rise)*1e12
+  let t_rd_le_ps_read     = (le_rise - rd_fall)*1e12
+  let skew_az_azb_ps_read = (azb_rise - az_fall)*1e12
+  let skew_leb_le_ps_read = (le_rise - leb_fall)*1e12
+
+  foreach name $rising_gaps $side_rising
+    set this = {$name}_read
+    if $this < $name
+      let $name = $this
+    end
+  end
+  foreach name $rising_delays
+    set this = {$name}_read
+    if $this > $name
+      let $name = $this
+    end
+  end
+
+  * ---- falling edge --------------------------------------------------------
+  * READY holds AZ low from the seventh CLK fall, so that read has no
+  * falling order after KICK. Its levels are checked with the idle ones.
+  if $read < 7
+    let clk_fall = -1
+    let le_fall = -1
+    let leb_rise = -1
+    let hold_fall = -1
+    let wlen_fall = -1
+    let wl_fall = -1
+    let rwl_fall = -1
+    let pre_rise = -1
+    let kick_fall = -1
+    let az_rise = -1
+    let azb_fall = -1
+    let rd_rise = -1
+    let d_rise = -1
+    let clk_next = -1
+    meas tran clk_fall  when v(clk)=$&half    fall=1 td=$&fall_from
+    meas tran le_fall   when v(le)=$&half     fall=1 td=$&fall_from
+    meas tran leb_rise  when v(leb)=$&half    rise=1 td=$&fall_from
+    meas tran hold_fall when v(hold)=$&half   fall=1 td=$&fall_from
+    meas tran wlen_fall when v(wlen)=$&half   fall=1 td=$&fall_from
+    meas tran wl_fall   when v(wl5)=$&half    fall=1 td=$&fall_from
+    meas tran rwl_fall  when v(rwl)=$&half    fall=1 td=$&fall_from
+    meas tran pre_rise  when v(pre)=$&half    rise=1 td=$&fall_from
+    meas tran kick_fall when v(kick)=$&half   fall=1 td=$&fall_from
+    meas tran az_rise   when v(az)=$&half     rise=1 td=$&fall_from
+    meas tran azb_fall  when v(azb)=$&half    fall=1 td=$&fall_from
+    meas tran rd_rise   when v(rd)=$&half     rise=1 td=$&fall_from
+    meas tran d_rise    when v(d_data)=$&half rise=1 td=$&fall_from
+    meas tran clk_next  when v(clk)=$&half    rise=1 td=$&fall_from
+    foreach name clk_fall le_fall leb_rise hold_fall wlen_fall wl_fall rwl_fall pre_rise kick_fall az_rise azb_fall rd_rise d_rise clk_next
+      if $name < 0
+        let meas_failures = meas_failures + 1
+        echo "read $read: no $name"
+      end
+    end
+
+    let gap_le_wlen_fall_ps_read  = (wlen_fall - le_fall)*1e12
+    let gap_le_pre_fall_ps_read   = (pre_rise - le_fall)*1e12
+    let gap_leb_pre_fall_ps_read  = (pre_rise - leb_rise)*1e12
+    let gap_wlen_pre_fall_ps_read = (pre_rise - wlen_fall)*1e12
+    let gap_wl_pre_fall_ps_read   = (pre_rise - wl_fall)*1e12
+    let gap_rwl_pre_fall_ps_read  = (pre_rise - rwl_fall)*1e12
+    let gap_pre_kick_fall_ps_read = (kick_fall - pre_rise)*1e12
+    let gap_kick_az_fall_ps_read  = (az_rise - kick_fall)*1e12
+    let gap_kick_azb_fall_ps_read = (azb_fall - kick_fall)*1e12
+    let gap_hold_az_fall_ps_read  = (az_rise - hold_fall)*1e12
+    let gap_le_d_fall_ps_read     = (d_rise - le_fall)*1e12
+    let gap_leb_d_fall_ps_read    = (d_rise - leb_rise)*1e12
+    let gap_rd_clk_fall_ps_read   = (clk_next - rd_rise)*1e12
+    let gap_d_clk_fall_ps_read    = (clk_next - d_rise)*1e12
+
+    let t_clk_le_fall_ps_read     = (le_fall - clk_fall)*1e12
+    let t_clk_hold_fall_ps_read   = (hold_fall - clk_fall)*1e12
+    let t_clk_wlen_fall_ps_read   = (wlen_fall - clk_fall)*1e12
+    let t_clk_wl_fall_ps_read     = (wl_fall - clk_fall)*1e12
+    let t_clk_pre_fall_ps_read    = (pre_rise - clk_fall)*1e12
+    let t_clk_kick_fall_ps_read   = (kick_fall - clk_fall)*1e12
+    let t_clk_az_fall_ps_read     = (az_rise - clk_fall)*1e12
+    let t_azb_rd_fall_ps_read     = (rd_rise - azb_fall)*1e12
+    let t_azb_d_fall_ps_read      = (d_rise - azb_fall)*1e12
+
+    foreach name $falling_gaps $side_falling
+      set this = {$name}_read
+      if $this < $name
+        let $name = $this
+      end
+    end
+    foreach name $falling_delays
+      set this = {$name}_read
+      if $this > $name
+        let $name = $this
+      end
+    end
   end
 end
-if i_average > 0
-  let meas_failures = meas_failures + 1
-end
-if i_replica > 0
-  let meas_failures = meas_failures + 1
-end
-
-* ---- delays from CLK rise --------------------------------------------------
-let t_clk_az_ps   = (az_fall - clk_rise)*1e12
-let t_clk_azb_ps  = (azb_rise - clk_rise)*1e12
-let t_clk_pre_ps  = (pre_fall - clk_rise)*1e12
-let t_clk_wlen_ps = (wlen_rise - clk_rise)*1e12
-let t_clk_wl_ps   = (wl_rise - clk_rise)*1e12
-let t_clk_rwl_ps  = (rwl_rise - clk_rise)*1e12
-let t_clk_kick_ps = (kick_rise - clk_rise)*1e12
-let t_clk_rd_ps   = (rd_fall - clk_rise)*1e12
-let t_clk_le_ps   = (le_rise - clk_rise)*1e12
-let t_clk_hold_ps = (hold_rise - clk_rise)*1e12
-let t_wlen_wl_ps  = (wl_rise - wlen_rise)*1e12
-let skew_az_azb_ps = (azb_rise - az_fall)*1e12
-
-* ---- rising order ----------------------------------------------------------
-* AZ, PRE, WLEN, the word lines, KICK, RD, then LE, LEB and HOLD
-let gap_az_pre_ps    = (pre_fall - az_fall)*1e12
-let gap_azb_pre_ps   = (pre_fall - azb_rise)*1e12
-let gap_pre_wlen_ps  = (wlen_rise - pre_fall)*1e12
-let gap_pre_wl_ps    = (wl_rise - pre_fall)*1e12
-let gap_wlen_kick_ps = (kick_rise - wlen_rise)*1e12
-let gap_wl_kick_ps   = (kick_rise - wl_rise)*1e12
-let gap_rwl_kick_ps  = (kick_rise - rwl_rise)*1e12
-let gap_kick_rd_ps   = (rd_fall - kick_rise)*1e12
-let gap_rd_le_ps     = (le_rise - rd_fall)*1e12
-let gap_rd_leb_ps    = (leb_fall - rd_fall)*1e12
-let gap_le_hold_ps   = (hold_rise - le_rise)*1e12
-
-* ---- falling order ---------------------------------------------------------
-* LE, LEB, HOLD, WLEN and the word lines, then PRE, KICK, and AZ and AZB last
-let gap_le_pre_fall_ps   = (pre_rise - le_fall)*1e12
-let gap_leb_pre_fall_ps  = (pre_rise - leb_rise)*1e12
-let gap_hold_pre_fall_ps = (pre_rise - hold_fall)*1e12
-let gap_wlen_pre_fall_ps = (pre_rise - wlen_fall)*1e12
-let gap_wl_pre_fall_ps   = (pre_rise - wl_fall)*1e12
-let gap_rwl_pre_fall_ps  = (pre_rise - rwl_fall)*1e12
-let gap_pre_kick_fall_ps = (kick_fall - pre_rise)*1e12
-let gap_kick_az_fall_ps  = (az_rise - kick_fall)*1e12
-let gap_kick_azb_fall_ps = (azb_fall - kick_fall)*1e12
-let t_clk_le_fall_ps     = (le_fall - clk_fall)*1e12
-let t_clk_hold_fall_ps   = (hold_fall - clk_fall)*1e12
-let t_clk_wlen_fall_ps   = (wlen_fall - clk_fall)*1e12
-let t_clk_wl_fall_ps     = (wl_fall - clk_fall)*1e12
-let t_clk_pre_fall_ps    = (pre_rise - clk_fall)*1e12
-let t_clk_kick_fall_ps   = (kick_fall - clk_fall)*1e12
-let t_clk_az_fall_ps     = (az_rise - clk_fall)*1e12
 
 * ---- smallest gap of either order ------------------------------------------
-let gap_min_ps = gap_az_pre_ps
-foreach name gap_azb_pre_ps gap_pre_wlen_ps gap_pre_wl_ps gap_wlen_kick_ps gap_wl_kick_ps gap_rwl_kick_ps gap_kick_rd_ps gap_rd_le_ps gap_rd_leb_ps gap_le_hold_ps gap_le_pre_fall_ps gap_leb_pre_fall_ps gap_hold_pre_fall_ps gap_wlen_pre_fall_ps gap_wl_pre_fall_ps gap_rwl_pre_fall_ps gap_pre_kick_fall_ps gap_kick_az_fall_ps gap_kick_azb_fall_ps
+* RD and D rise only once AZB has turned the data stage's footer off, so
+* those are delays.
+let gap_min_ps = 1e9
+foreach name $rising_gaps $falling_gaps
   if $name < gap_min_ps
     let gap_min_ps = $name
   end
 end
 
-* ---- idle check ------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* Idle levels, CLK high with RDEN low
+* ----------------------------------------------------------------------------
+* At 10 ns before the first read the auto-zero runs (AZ high). At 170 ns,
+* after READY, the auto-zero gate is held open, and AZ must not have risen
+* since the last CLK fall. RD then keeps the replica's last 0, and LE is
+* held low by the clock alone.
+set idle_nodes = ( foot az azb pre kick wlen le leb hold rd d_data )
+foreach name $idle_nodes
+  let {$name}_wait = -9
+  let {$name}_ready = -9
+  meas tran {$name}_wait  find v($name) at=10n
+  meas tran {$name}_ready find v($name) at=170n
+end
+let az_after_last = -9
+meas tran az_after_last max v(az) from=155.2n to=180n
+
+foreach name $idle_nodes
+  set level_wait = {$name}_wait
+  set level_ready = {$name}_ready
+  if $level_wait < -1 | $level_ready < -1
+    let meas_failures = meas_failures + 1
+    echo "no idle level of $name"
+  end
+end
+if az_after_last < -1
+  let meas_failures = meas_failures + 1
+end
+
 let rden_low_ok = 1
-foreach name foot_idle kick_idle wlen_idle le_idle azb_idle hold_idle
+foreach name foot_wait kick_wait wlen_wait le_wait azb_wait hold_wait foot_ready kick_ready wlen_ready le_ready az_ready hold_ready az_after_last
   if $name > 0.1*vsupply
     let rden_low_ok = 0
+    echo "$name high"
   end
 end
-foreach name az_idle pre_idle leb_idle
+foreach name az_wait pre_wait leb_wait rd_wait d_data_wait azb_ready pre_ready leb_ready
   if $name < 0.9*vsupply
     let rden_low_ok = 0
+    echo "$name low"
   end
 end
 
-let i_vddr_ua = -i_average*1e6
-let i_replica_ua = -i_replica*1e6
+* ----------------------------------------------------------------------------
+* Supply currents
+* ----------------------------------------------------------------------------
+* over six read cycles, before the first read, and once READY has risen
+let i_average = 1
+let i_decoder = 1
+let i_replica = 1
+let i_column = 1
+let i_replica_wait = 1
+let i_column_wait = 1
+let i_replica_ready = 1
+let i_column_ready = 1
+meas tran i_average       avg i(vvddr) from=25n  to=145n
+meas tran i_decoder       avg i(vdec)  from=25n  to=145n
+meas tran i_replica       avg i(vrep)  from=25n  to=145n
+meas tran i_column        avg i(vcol)  from=25n  to=145n
+meas tran i_replica_wait  avg i(vrep)  from=6n   to=14n
+meas tran i_column_wait   avg i(vcol)  from=6n   to=14n
+meas tran i_replica_ready avg i(vrep)  from=168n to=178n
+meas tran i_column_ready  avg i(vcol)  from=168n to=178n
+foreach name i_average i_decoder i_replica i_column i_replica_wait i_column_wait i_replica_ready i_column_ready
+  if $name > 0.5
+    let meas_failures = meas_failures + 1
+    echo "no $name"
+  end
+end
 
-print t_clk_az_ps t_clk_azb_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps
-print t_clk_rd_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps skew_az_azb_ps
-print gap_az_pre_ps gap_azb_pre_ps gap_pre_wlen_ps gap_pre_wl_ps gap_wlen_kick_ps gap_wl_kick_ps gap_rwl_kick_ps
-print gap_kick_rd_ps gap_rd_le_ps gap_rd_leb_ps gap_le_hold_ps
-print gap_le_pre_fall_ps gap_leb_pre_fall_ps gap_hold_pre_fall_ps gap_wlen_pre_fall_ps gap_wl_pre_fall_ps
-print gap_rwl_pre_fall_ps gap_pre_kick_fall_ps gap_kick_az_fall_ps gap_kick_azb_fall_ps
-print t_clk_le_fall_ps t_clk_hold_fall_ps t_clk_wlen_fall_ps t_clk_wl_fall_ps t_clk_pre_fall_ps
-print t_clk_kick_fall_ps t_clk_az_fall_ps
-print gap_min_ps i_vddr_ua i_replica_ua rden_low_ok meas_failures
+let i_vddr_ua          = -i_average*1e6
+let i_decoder_ua       = -i_decoder*1e6
+let i_replica_ua       = -i_replica*1e6
+let i_column_ua        = -i_column*1e6
+let i_replica_wait_ua  = -i_replica_wait*1e6
+let i_column_wait_ua   = -i_column_wait*1e6
+let i_replica_ready_ua = -i_replica_ready*1e6
+let i_column_ready_ua  = -i_column_ready*1e6
+
+* ---- figures ---------------------------------------------------------------
+print $rising_delays
+print $falling_delays
+print $rising_gaps
+print $falling_gaps
+print $side_rising $side_falling
+print i_vddr_ua i_decoder_ua i_replica_ua i_column_ua
+print i_replica_wait_ua i_column_wait_ua i_replica_ready_ua i_column_ready_ua
+print gap_min_ps rden_low_ok data_errors meas_failures
 .endc
 
 .end

@@ -11,14 +11,14 @@ VSS  VSS  0 0
 * Straight 200 ps ramps whose midpoints sit at the timing block's offsets at
 * tt (timing.sp), with CLK rising at 30, 50, 70, 90 and 110 ns. LE rises at
 * the replica's strobe, LEB leads it by one stage as the timing block drives
-* them, and HOLD is a copy of LE. The first 30 ns auto-zero from power-up.
-VAZ   AZS   0 pulse({vdd} 0 30.16n 200p 200p 11.24n 20n)
-VAZB  AZBS  0 pulse(0 {vdd} 30.16n 200p 200p 11.24n 20n)
-VPRE  PRES  0 pulse({vdd} 0 30.35n 200p 200p 10.25n 20n)
-VKICK KICKS 0 pulse(0 {vdd} 30.64n 200p 200p 10.39n 20n)
-VLE   LES   0 pulse(0 {vdd} 31.09n 200p 200p 9.07n 20n)
-VLEB  LEBS  0 pulse({vdd} 0 31.00n 200p 200p 9.05n 20n)
-VHOLD HOLDS 0 pulse(0 {vdd} 31.09n 200p 200p 9.07n 20n)
+* them, and HOLD follows LE. The first 30 ns auto-zero from power-up.
+VAZ   AZS   0 pulse({vdd} 0 30.15n 200p 200p 11.18n 20n)
+VAZB  AZBS  0 pulse(0 {vdd} 30.15n 200p 200p 11.16n 20n)
+VPRE  PRES  0 pulse({vdd} 0 30.32n 200p 200p 10.28n 20n)
+VKICK KICKS 0 pulse(0 {vdd} 30.59n 200p 200p 10.39n 20n)
+VLE   LES   0 pulse(0 {vdd} 31.19n 200p 200p 9.02n 20n)
+VLEB  LEBS  0 pulse({vdd} 0 31.13n 200p 200p 8.97n 20n)
+VHOLD HOLDS 0 pulse(0 {vdd} 31.36n 200p 200p 8.99n 20n)
 RAZ   AZS   AZ   50
 RAZB  AZBS  AZB  50
 RPRE  PRES  PRE  50
@@ -31,11 +31,11 @@ VFOOT FOOT  0 {vdd}
 * rows 5 4 4 5: bit 0 reads 1, 0 after 1, 0 after 0, 1 after 0. Row 4 then
 * rises to only 55% of VDDR, so its cell pulls a small current that cell.sp
 * measures alone, and the bitline's slope gives the load that it drives.
-VWL5 WL5 0 pwl(0 0 30.52n 0 30.67n {vdd} 40.79n {vdd} 40.94n 0
-+ 90.52n 0 90.67n {vdd} 100.79n {vdd} 100.94n 0)
-VWL4 WL4 0 pwl(0 0 50.52n 0 50.67n {vdd} 60.79n {vdd} 60.94n 0
-+ 70.52n 0 70.67n {vdd} 80.79n {vdd} 80.94n 0
-+ 110.52n 0 110.67n {0.55*vdd} 120.79n {0.55*vdd} 120.94n 0)
+VWL5 WL5 0 pwl(0 0 30.51n 0 30.66n {vdd} 40.81n {vdd} 40.96n 0
++ 90.51n 0 90.66n {vdd} 100.81n {vdd} 100.96n 0)
+VWL4 WL4 0 pwl(0 0 50.51n 0 50.66n {vdd} 60.81n {vdd} 60.96n 0
++ 70.51n 0 70.66n {vdd} 80.81n {vdd} 80.96n 0
++ 110.51n 0 110.66n {0.55*vdd} 120.81n {0.55*vdd} 120.96n 0)
 
 * ---- column ----------------------------------------------------------------
 XCOL 0 0 0 0 WL4 WL5 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT HOLD LE LEB QL VDDR VSS agorom_col0

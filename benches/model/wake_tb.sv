@@ -58,7 +58,7 @@ module wake_tb;
     int   previous = -1;
     real  access [0:3];        // 00, 01, 10, 11 on bit 0, -1 if not seen
     real  wake = -1.0;
-    real  i_pd = -1.0, i_read = -1.0;
+    real  i_pd = -1.0, i_read = -1.0, i_ready = -1.0;
 
     // supply current in power-down and while reading
     initial #50 i_pd = dut.i_vdd;
@@ -104,7 +104,8 @@ module wake_tb;
         fork
             begin
                 wait (READY === 1'b1);
-                #30;
+                #10 i_ready = dut.i_vdd;
+                #20;
             end
             #2000 $display("READY never rose");
         join_any
@@ -118,6 +119,7 @@ module wake_tb;
         $display("ready = %0d", READY === 1'b1);
         $display("i_pd_ua = %.6f", i_pd * 1e6);
         $display("p_read_mw = %.6f", i_read * dut.vdd * 1e3);
+        $display("i_ready_ua = %.6f", i_ready * 1e6);
         $finish;
     end
 
