@@ -5,7 +5,7 @@
 * are replaced by capacitors on the phase and word lines.
 .subckt column_fixture CLK RDEN A0 A1 A2 A3 QL VDDR VSS
 
-XTIM CLK RDEN VSS RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
+XTIM CLK RDEN VSS RD RWL AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 RWL VDDR VSS agorom_decoder
 XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

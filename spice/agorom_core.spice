@@ -8,7 +8,7 @@ XHDR SLEEP VDD VDDR VSS agorom_header
 XPG  VDDR PG VDD VSS agorom_pgood
 
 * read phases and word lines
-XTIM CLK RDEN READY RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
+XTIM CLK RDEN READY RD RWL AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS agorom_timing
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDR VSS agorom_decoder
 
 * array

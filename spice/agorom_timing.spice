@@ -2,7 +2,7 @@
 * agorom_timing.spice  CLK buffer and read phase generator
 * ----------------------------------------------------------------------------
 
-.subckt agorom_timing CLK RDEN READY RD AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
+.subckt agorom_timing CLK RDEN READY RD RWL AZ AZB KICK PRE WLEN FOOT HOLD LE LEB VDDR VSS
 
 * ----------------------------------------------------------------------------
 * clock qualified by RDEN
@@ -48,14 +48,18 @@ XP9 AZB read_b    VDDR VDDR sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16  as=1.1
 XN9 AZB read_b    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 x 4.5 fF and wire, 85 fF
 
 * ----------------------------------------------------------------------------
-* PRE, off from AZ low until WLEN has fallen
+* PRE, off from AZ low until the replica word line has fallen
 * ----------------------------------------------------------------------------
 
-* pre_hold = NOR(clock_high, WLEN), high once CLK and WLEN are both low
+* PRE waits for the replica's word line rather than WLEN, because the word
+* lines fall about 0.23 ns after WLEN, as late as PRE would rise from it.
+* The replica row has a data row's driver and load, so it tracks them at
+* every corner.
+* pre_hold = NOR(clock_high, RWL), high once CLK and RWL are both low
 XP10 pre_hold_a clock_high VDDR       VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ series pair
-XP11 pre_hold   WLEN       pre_hold_a VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ series pair
+XP11 pre_hold   RWL        pre_hold_a VDDR sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ series pair
 XN10 pre_hold   clock_high VSS        VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-XN11 pre_hold   WLEN       VSS        VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XN11 pre_hold   RWL        VSS        VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * pre_off = NOR(AZ, pre_hold)
 XP12 pre_off_a pre_hold VDDR      VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series pair, timed rise

@@ -28,7 +28,7 @@ VREADY ready_source 0 PWL(0 0 155.8n 0 156.0n {vdd})
 RREADY ready_source ready 1k
 
 * ---- blocks ----------------------------------------------------------------
-XTIMING clk rden ready rd az azb kick pre wlen foot hold le leb vddr 0 agorom_timing
+XTIMING clk rden ready rd rwl az azb kick pre wlen foot hold le leb vddr 0 agorom_timing
 
 * decoder on WLEN, row 5 selected
 RA0 high a0 1k
@@ -125,8 +125,9 @@ end
 
 * rising order: AZ and AZB, PRE, the word lines, KICK, RD, LEB and LE, then
 * HOLD. The data column's D must fall before LEB opens the latch's PMOS,
-* which passes a 0, and before LE.
-set rising_gaps = ( gap_az_pre_ps gap_azb_pre_ps gap_pre_wl_ps gap_pre_rwl_ps gap_wlen_kick_ps gap_wl_kick_ps gap_rwl_kick_ps gap_kick_rd_ps gap_rd_leb_ps gap_wlen_le_ps gap_d_leb_ps gap_d_le_ps gap_le_hold_ps )
+* which passes a 0, and before LE. LEB falls only through RD, so RD to LEB
+* is a delay.
+set rising_gaps = ( gap_az_pre_ps gap_azb_pre_ps gap_pre_wl_ps gap_pre_rwl_ps gap_wlen_kick_ps gap_wl_kick_ps gap_rwl_kick_ps gap_kick_rd_ps gap_wlen_le_ps gap_d_leb_ps gap_d_le_ps gap_le_hold_ps )
 
 * falling order: LE and LEB, WLEN and the word lines, then PRE, KICK, and AZ
 * and AZB. HOLD must fall before AZ, D must stay low until the latch has
@@ -140,7 +141,7 @@ set falling_gaps = ( gap_le_pre_fall_ps gap_leb_pre_fall_ps gap_wlen_pre_fall_ps
 set side_rising  = ( gap_pre_wlen_ps )
 set side_falling = ( gap_le_wlen_fall_ps )
 
-set rising_delays  = ( t_clk_az_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps t_clk_rd_ps t_clk_d_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps t_rd_le_ps skew_az_azb_ps skew_leb_le_ps )
+set rising_delays  = ( t_clk_az_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps t_clk_rd_ps t_clk_d_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps t_rd_leb_ps t_rd_le_ps skew_az_azb_ps skew_leb_le_ps )
 set falling_delays = ( t_clk_le_fall_ps t_clk_hold_fall_ps t_clk_wlen_fall_ps t_clk_wl_fall_ps t_clk_pre_fall_ps t_clk_kick_fall_ps t_clk_az_fall_ps t_azb_rd_fall_ps t_azb_d_fall_ps )
 
 foreach name $rising_gaps $falling_gaps $side_rising $side_falling
@@ -208,7 +209,6 @@ foreach read 1 2 3 4 5 6 7
   let gap_wl_kick_ps_read   = (kick_rise - wl_rise)*1e12
   let gap_rwl_kick_ps_read  = (kick_rise - rwl_rise)*1e12
   let gap_kick_rd_ps_read   = (rd_fall - kick_rise)*1e12
-  let gap_rd_leb_ps_read    = (leb_fall - rd_fall)*1e12
   let gap_wlen_le_ps_read   = (le_rise - wlen_rise)*1e12
   let gap_d_leb_ps_read     = (leb_fall - d_fall)*1e12
   let gap_d_le_ps_read      = (le_rise - d_fall)*1e12
@@ -225,6 +225,7 @@ foreach read 1 2 3 4 5 6 7
   let t_clk_le_ps_read    = (le_rise - clk_rise)*1e12
   let t_clk_hold_ps_read  = (hold_rise - clk_rise)*1e12
   let t_wlen_wl_ps_read   = (wl_rise - wlen_rise)*1e12
+  let t_rd_leb_ps_read    = (leb_fall - rd_fall)*1e12
   let t_rd_le_ps_read     = (le_rise - rd_fall)*1e12
   let skew_az_azb_ps_read = (azb_rise - az_fall)*1e12
   let skew_leb_le_ps_read = (le_rise - leb_fall)*1e12

@@ -12,13 +12,13 @@ VSS  VSS  0 0
 * tt (timing.sp), with CLK rising at 30, 50, 70, 90 and 110 ns. LE rises at
 * the replica's strobe, LEB leads it by one stage as the timing block drives
 * them, and HOLD follows LE. The first 30 ns auto-zero from power-up.
-VAZ   AZS   0 pulse({vdd} 0 30.15n 200p 200p 11.18n 20n)
-VAZB  AZBS  0 pulse(0 {vdd} 30.15n 200p 200p 11.16n 20n)
-VPRE  PRES  0 pulse({vdd} 0 30.32n 200p 200p 10.28n 20n)
-VKICK KICKS 0 pulse(0 {vdd} 30.59n 200p 200p 10.39n 20n)
-VLE   LES   0 pulse(0 {vdd} 31.19n 200p 200p 9.02n 20n)
-VLEB  LEBS  0 pulse({vdd} 0 31.13n 200p 200p 8.97n 20n)
-VHOLD HOLDS 0 pulse(0 {vdd} 31.36n 200p 200p 8.99n 20n)
+VAZ   AZS   0 pulse({vdd} 0 30.15n 200p 200p 11.41n 20n)
+VAZB  AZBS  0 pulse(0 {vdd} 30.15n 200p 200p 11.39n 20n)
+VPRE  PRES  0 pulse({vdd} 0 30.32n 200p 200p 10.51n 20n)
+VKICK KICKS 0 pulse(0 {vdd} 30.59n 200p 200p 10.62n 20n)
+VLE   LES   0 pulse(0 {vdd} 31.20n 200p 200p 9.00n 20n)
+VLEB  LEBS  0 pulse({vdd} 0 31.14n 200p 200p 8.96n 20n)
+VHOLD HOLDS 0 pulse(0 {vdd} 31.37n 200p 200p 8.98n 20n)
 RAZ   AZS   AZ   50
 RAZB  AZBS  AZB  50
 RPRE  PRES  PRE  50
