@@ -253,12 +253,16 @@ module agorom #(
         return count;
     endfunction
 
-    real  develop;
-    logic one;
+    real         develop;
+    real         decide = 0.0;
+    logic        one;
+    logic [15:0] pull = 16'h0000;
+    wire  [15:0] decided;
 
     always @(posedge CLK) if (RDEN === 1'b1 && ready_to_run) begin
         rail_at_read = vddr;
         develop      = develop_time(rail_at_read);
+        decide       = t_clk_wl + develop + t_sense_dn;
         for (int b = 0; b < 16; b++) begin
             one = (^A === 1'bx) ? 1'bx : code[A][b];
             if (rail_at_read < RAIL_FOR_READ * vdd || one === 1'bx) begin
@@ -266,13 +270,27 @@ module agorom #(
             end else begin
                 D[b] = 1'b1;
                 if (one == 1'b0) begin
-                    if (develop >= 0.0) D[b] <= #(t_clk_wl + develop + t_sense_dn) 1'b0;
+                    pull[b] = (develop >= 0.0);
                 end else if (programmed_on_bitline(b) * i_off >= i_keep) begin
                     D[b] <= #(t_clk_wl + t_sense_dn) 1'bx;
                 end
             end
         end
     end
+
+    always @(negedge CLK) pull = 16'h0000;
+
+    // D falls once its cell has pulled for the decision time with CLK high.
+    // The delay is inertial, so a decision that CLK's fall overtakes is
+    // wiped, as the auto-zero wipes it, and never lands in a later read.
+    genvar bit_index;
+    generate
+        for (bit_index = 0; bit_index < 16; bit_index++) begin : decisions
+            assign #(decide, 0) decided[bit_index] = pull[bit_index];
+
+            always @(posedge decided[bit_index]) D[bit_index] = 1'b0;
+        end
+    endgenerate
 
     // ------------------------------------------------------------------------
     // Strobe

@@ -71,6 +71,13 @@ test::equal "quarter cell current, words right" [test::figure $out word_errors] 
 lassign [model_run [params_with {t_clk_le 10.5}]] status out
 test::equal "strobe after CLK fall reads nothing" [test::figure $out word_errors] 16
 
+# A cell of 0.914 uA over the keeper decides 22.3 ns after CLK rise, after
+# CLK's fall and the next CLK rise. CLK's fall wipes that decision, so every
+# word reads all ones rather than the row before it.
+lassign [model_run [params_with {i_cell 4.914e-6}]] status out
+test::equal "decision after CLK fall, every word wrong" [test::figure $out word_errors] 16
+test::equal "decision after CLK fall is wiped" [regexp -all -line {^row \d+ read ffff,} $out] 16
+
 # X below trip at the word line decides there, whatever the cell current
 lassign [model_run [params_with {step_v -0.02 i_cell 28e-6}]] status out
 test::near "X below trip, 0 after 1" [test::figure $out access_10_ns] 1.85 0.002
