@@ -66,7 +66,7 @@ set decoder [run_deck decoder benches/blocks/decoder.sp]
 set header  [run_deck header  benches/blocks/header.sp]
 set iso     [run_deck iso     benches/blocks/iso.sp]
 set seq     [run_deck seq     benches/blocks/seq.sp]
-set column  [run_deck column  benches/model/column.sp]
+set column  [run_deck column  benches/model/column.sp [model_params::phases $timing]]
 set cell    [run_deck cell    benches/model/cell.sp [list vbl [dict get $column bl_mid00] vblw [dict get $column bl_weak_mid]]]
 
 model_params::check $timing  meas_failures 0 timing.sp

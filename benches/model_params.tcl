@@ -49,6 +49,26 @@ proc model_params::figures {text names} {
     return $figures
 }
 
+# ---- phases of the column run ----------------------------------------------
+# The timing bench's delays at this corner as .param values of column.sp, in
+# seconds: t_NAME from CLK rise and t_NAME_fall from CLK fall. Each edge
+# must land inside its half of a 20 ns cycle, after its ramp of 200 ps.
+proc model_params::phases {timing} {
+    set params {}
+    foreach name {az azb pre kick le leb hold wl} {
+        set rise [model_params::value $timing t_clk_${name}_ps timing.sp]
+        set fall [model_params::value $timing t_clk_${name}_fall_ps timing.sp]
+        foreach value [list $rise $fall] {
+            if {![string is double -strict $value] || $value <= 0 || $value >= 9800} {
+                error "timing.sp: the edges of $name ($rise ps, $fall ps) do not fit a 10 ns half cycle"
+            }
+        }
+        lappend params t_$name [format %.6g [expr {$rise * 1e-12}]] \
+                       t_${name}_fall [format %.6g [expr {$fall * 1e-12}]]
+    }
+    return $params
+}
+
 # ---- parameter file --------------------------------------------------------
 # A value from one deck's FIGURES, scaled to V, A or ns, and its source, the
 # deck and the measure, as the parameter file names it.

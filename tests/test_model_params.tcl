@@ -72,6 +72,23 @@ dict set column couple 0.45
 dict set column t_latch_dn_ps 0
 test::equal "zero delay fails" [catch {model_params::write $file tt 1.8 $timing $decoder $header $iso $seq $column $cell}] 1
 
+# ---- phases of the column run ----------------------------------------------
+# ps from the timing bench to seconds, each edge under its own name
+set edges {t_clk_az_ps 250 t_clk_az_fall_ps 1860 t_clk_azb_ps 251 t_clk_azb_fall_ps 1843
+           t_clk_pre_ps 424 t_clk_pre_fall_ps 1128 t_clk_kick_ps 691 t_clk_kick_fall_ps 1515
+           t_clk_le_ps 1303 t_clk_le_fall_ps 507 t_clk_leb_ps 1242 t_clk_leb_fall_ps 398
+           t_clk_hold_ps 1470 t_clk_hold_fall_ps 645 t_clk_wl_ps 583 t_clk_wl_fall_ps 882}
+set phases [model_params::phases $edges]
+test::equal "sixteen phase edges" [dict size $phases] 16
+test::near "strobe rise in seconds" [dict get $phases t_le] 1.303e-9 1e-15
+test::near "strobe fall in seconds" [dict get $phases t_le_fall] 0.507e-9 1e-15
+test::near "AZ and AZB apart" [expr {[dict get $phases t_azb_fall] - [dict get $phases t_az_fall]}] -17e-12 1e-15
+test::near "word line fall" [dict get $phases t_wl_fall] 0.882e-9 1e-15
+test::equal "missing edge fails" [catch {model_params::phases [dict remove $edges t_clk_leb_fall_ps]}] 1
+test::equal "negative edge fails" [catch {model_params::phases [dict replace $edges t_clk_kick_ps -5]}] 1
+test::equal "edge past the half cycle fails" [catch {model_params::phases [dict replace $edges t_clk_az_fall_ps 9900]}] 1
+test::equal "garbled edge fails" [catch {model_params::phases [dict replace $edges t_clk_le_ps 1.3x]}] 1
+
 # ---- model access ----------------------------------------------------------
 # The worst of the 1 after 0 and the 0 after 1, each with half its own
 # 10-90% time. A 0 after 0 in which Q0 holds is not timed.

@@ -141,8 +141,8 @@ set falling_gaps = ( gap_le_pre_fall_ps gap_leb_pre_fall_ps gap_wlen_pre_fall_ps
 set side_rising  = ( gap_pre_wlen_ps )
 set side_falling = ( gap_le_wlen_fall_ps )
 
-set rising_delays  = ( t_clk_az_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps t_clk_rd_ps t_clk_d_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps t_rd_leb_ps t_rd_le_ps skew_az_azb_ps skew_leb_le_ps )
-set falling_delays = ( t_clk_le_fall_ps t_clk_hold_fall_ps t_clk_wlen_fall_ps t_clk_wl_fall_ps t_clk_pre_fall_ps t_clk_kick_fall_ps t_clk_az_fall_ps t_azb_rd_fall_ps t_azb_d_fall_ps )
+set rising_delays  = ( t_clk_az_ps t_clk_azb_ps t_clk_pre_ps t_clk_wlen_ps t_clk_wl_ps t_clk_rwl_ps t_clk_kick_ps t_clk_rd_ps t_clk_d_ps t_clk_leb_ps t_clk_le_ps t_clk_hold_ps t_wlen_wl_ps t_rd_leb_ps t_rd_le_ps skew_az_azb_ps skew_leb_le_ps )
+set falling_delays = ( t_clk_le_fall_ps t_clk_leb_fall_ps t_clk_hold_fall_ps t_clk_wlen_fall_ps t_clk_wl_fall_ps t_clk_pre_fall_ps t_clk_kick_fall_ps t_clk_az_fall_ps t_clk_azb_fall_ps t_azb_rd_fall_ps t_azb_d_fall_ps )
 
 foreach name $rising_gaps $falling_gaps $side_rising $side_falling
   let $name = 1e9
@@ -215,6 +215,7 @@ foreach read 1 2 3 4 5 6 7
   let gap_le_hold_ps_read   = (hold_rise - le_rise)*1e12
 
   let t_clk_az_ps_read    = (az_fall - clk_rise)*1e12
+  let t_clk_azb_ps_read   = (azb_rise - clk_rise)*1e12
   let t_clk_pre_ps_read   = (pre_fall - clk_rise)*1e12
   let t_clk_wlen_ps_read  = (wlen_rise - clk_rise)*1e12
   let t_clk_wl_ps_read    = (wl_rise - clk_rise)*1e12
@@ -222,6 +223,7 @@ foreach read 1 2 3 4 5 6 7
   let t_clk_kick_ps_read  = (kick_rise - clk_rise)*1e12
   let t_clk_rd_ps_read    = (rd_fall - clk_rise)*1e12
   let t_clk_d_ps_read     = (d_fall - clk_rise)*1e12
+  let t_clk_leb_ps_read   = (leb_fall - clk_rise)*1e12
   let t_clk_le_ps_read    = (le_rise - clk_rise)*1e12
   let t_clk_hold_ps_read  = (hold_rise - clk_rise)*1e12
   let t_wlen_wl_ps_read   = (wl_rise - wlen_rise)*1e12
@@ -298,12 +300,14 @@ foreach read 1 2 3 4 5 6 7
     let gap_d_clk_fall_ps_read    = (clk_next - d_rise)*1e12
 
     let t_clk_le_fall_ps_read     = (le_fall - clk_fall)*1e12
+    let t_clk_leb_fall_ps_read    = (leb_rise - clk_fall)*1e12
     let t_clk_hold_fall_ps_read   = (hold_fall - clk_fall)*1e12
     let t_clk_wlen_fall_ps_read   = (wlen_fall - clk_fall)*1e12
     let t_clk_wl_fall_ps_read     = (wl_fall - clk_fall)*1e12
     let t_clk_pre_fall_ps_read    = (pre_rise - clk_fall)*1e12
     let t_clk_kick_fall_ps_read   = (kick_fall - clk_fall)*1e12
     let t_clk_az_fall_ps_read     = (az_rise - clk_fall)*1e12
+    let t_clk_azb_fall_ps_read    = (azb_fall - clk_fall)*1e12
     let t_azb_rd_fall_ps_read     = (rd_rise - azb_fall)*1e12
     let t_azb_d_fall_ps_read      = (d_rise - azb_fall)*1e12
 

@@ -8,17 +8,19 @@ VDDR VDDR 0 {vdd}
 VSS  VSS  0 0
 
 * ---- phases ----------------------------------------------------------------
-* Straight 200 ps ramps whose midpoints sit at the timing block's offsets at
-* tt (timing.sp), with CLK rising at 30, 50, 70, 90 and 110 ns. LE rises at
-* the replica's strobe, LEB leads it by one stage as the timing block drives
-* them, and HOLD follows LE. The first 30 ns auto-zero from power-up.
-VAZ   AZS   0 pulse({vdd} 0 30.15n 200p 200p 11.41n 20n)
-VAZB  AZBS  0 pulse(0 {vdd} 30.15n 200p 200p 11.39n 20n)
-VPRE  PRES  0 pulse({vdd} 0 30.32n 200p 200p 10.51n 20n)
-VKICK KICKS 0 pulse(0 {vdd} 30.59n 200p 200p 10.62n 20n)
-VLE   LES   0 pulse(0 {vdd} 31.20n 200p 200p 9.00n 20n)
-VLEB  LEBS  0 pulse({vdd} 0 31.14n 200p 200p 8.96n 20n)
-VHOLD HOLDS 0 pulse(0 {vdd} 31.37n 200p 200p 8.98n 20n)
+* Straight ramps whose midpoints sit at the timing bench's delays at this
+* corner, which the model bench passes in as t_NAME (from CLK rise) and
+* t_NAME_fall (from CLK fall), in seconds. CLK rises at 30, 50, 70, 90 and
+* 110 ns and falls 10 ns later. The first 30 ns auto-zero from power-up.
+.param ramp = 200p
+.param high = 10n
+VAZ   AZS   0 pulse({vdd} 0 {30n + t_az - ramp/2}   {ramp} {ramp} {high + t_az_fall - t_az - ramp}     20n)
+VAZB  AZBS  0 pulse(0 {vdd} {30n + t_azb - ramp/2}  {ramp} {ramp} {high + t_azb_fall - t_azb - ramp}   20n)
+VPRE  PRES  0 pulse({vdd} 0 {30n + t_pre - ramp/2}  {ramp} {ramp} {high + t_pre_fall - t_pre - ramp}   20n)
+VKICK KICKS 0 pulse(0 {vdd} {30n + t_kick - ramp/2} {ramp} {ramp} {high + t_kick_fall - t_kick - ramp} 20n)
+VLE   LES   0 pulse(0 {vdd} {30n + t_le - ramp/2}   {ramp} {ramp} {high + t_le_fall - t_le - ramp}     20n)
+VLEB  LEBS  0 pulse({vdd} 0 {30n + t_leb - ramp/2}  {ramp} {ramp} {high + t_leb_fall - t_leb - ramp}   20n)
+VHOLD HOLDS 0 pulse(0 {vdd} {30n + t_hold - ramp/2} {ramp} {ramp} {high + t_hold_fall - t_hold - ramp} 20n)
 RAZ   AZS   AZ   50
 RAZB  AZBS  AZB  50
 RPRE  PRES  PRE  50
@@ -31,11 +33,16 @@ VFOOT FOOT  0 {vdd}
 * rows 5 4 4 5: bit 0 reads 1, 0 after 1, 0 after 0, 1 after 0. Row 4 then
 * rises to only 55% of VDDR, so its cell pulls a small current that cell.sp
 * measures alone, and the bitline's slope gives the load that it drives.
-VWL5 WL5 0 pwl(0 0 30.51n 0 30.66n {vdd} 40.81n {vdd} 40.96n 0
-+ 90.51n 0 90.66n {vdd} 100.81n {vdd} 100.96n 0)
-VWL4 WL4 0 pwl(0 0 50.51n 0 50.66n {vdd} 60.81n {vdd} 60.96n 0
-+ 70.51n 0 70.66n {vdd} 80.81n {vdd} 80.96n 0
-+ 110.51n 0 110.66n {0.55*vdd} 120.81n {0.55*vdd} 120.96n 0)
+.param wl_ramp = 150p
+.param wl_up   = {t_wl - wl_ramp/2}
+.param wl_down = {high + t_wl_fall - wl_ramp/2}
+VWL5 WL5 0 pwl(0 0
++ {30n + wl_up}  0 {30n + wl_up + wl_ramp}  {vdd} {30n + wl_down}  {vdd} {30n + wl_down + wl_ramp}  0
++ {90n + wl_up}  0 {90n + wl_up + wl_ramp}  {vdd} {90n + wl_down}  {vdd} {90n + wl_down + wl_ramp}  0)
+VWL4 WL4 0 pwl(0 0
++ {50n + wl_up}  0 {50n + wl_up + wl_ramp}  {vdd} {50n + wl_down}  {vdd} {50n + wl_down + wl_ramp}  0
++ {70n + wl_up}  0 {70n + wl_up + wl_ramp}  {vdd} {70n + wl_down}  {vdd} {70n + wl_down + wl_ramp}  0
++ {110n + wl_up} 0 {110n + wl_up + wl_ramp} {0.55*vdd} {110n + wl_down} {0.55*vdd} {110n + wl_down + wl_ramp} 0)
 
 * ---- column ----------------------------------------------------------------
 XCOL 0 0 0 0 WL4 WL5 0 0 0 0 0 0 0 0 0 0 AZ AZB KICK PRE FOOT HOLD LE LEB QL VDDR VSS agorom_col0
@@ -106,11 +113,14 @@ meas tran t_ql_up01 when v(ql)=$&half rise=1 td=90n
 * The keeper's current in cell.sp is taken with Y low, so Y must still be
 * low when the slope has been taken. X itself may already be below trip by
 * then, because Y rises only slowly on its load.
-meas tran bl_weak0 find v(xcol.bl) at=110.85n
+let weak_half = 0.275 * supply
+meas tran t_wl_weak when v(wl4)=$&weak_half rise=3
+let t_weak_from = t_wl_weak + 0.25n
+meas tran bl_weak0 find v(xcol.bl) at=$&t_weak_from
 let bl_weak_a = bl_weak0 - 0.05
 let bl_weak_b = bl_weak0 - 0.20
-meas tran t_weak_a when v(xcol.bl)=$&bl_weak_a fall=1 td=110.85n
-meas tran t_weak_b when v(xcol.bl)=$&bl_weak_b fall=1 td=110.85n
+meas tran t_weak_a when v(xcol.bl)=$&bl_weak_a fall=1 td=$&t_weak_from
+meas tran t_weak_b when v(xcol.bl)=$&bl_weak_b fall=1 td=$&t_weak_from
 meas tran y_weak_b find v(xcol.y) at=t_weak_b
 
 * supply current over the four reads, 1, 0, 0, 1
