@@ -107,14 +107,14 @@ half of VDD to Q within 10% of its final value, worst of the four transitions of
 | Parameter                                         | Value     | Corner  | Source                                    |
 |---------------------------------------------------|-----------|---------|-------------------------------------------|
 | Access time, CLK rise to Q valid                  | 3.40 ns   | ss_cold | access bench, sign-off run, extracted     |
-| Access time at the typical corner                 | 1.92 ns   | tt      | model bench's access run, extracted       |
-| Earliest Q change after CLK rise (Q hold)         | 0.72 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
+| Access time at the typical corner                 | 1.44 ns   | tt      | model bench's access run, extracted       |
+| Earliest Q change after CLK rise (Q hold)         | 1.07 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
 | Wake-up, PD fall to the first word on Q settled   | 72.8 ns   | ss_cold | wake bench, sign-off run, extracted       |
 | CLK falls between PD fall and RDEN, worst phase   | 3         | every   | wake bench, `edges_to_rden`, sign-off run |
 | PD pulse width                                    | at least one CLK period | |                              |
 
-(1) The sum of the kick, sense, latch and clamp delays of a rising Q (`t_clk_kick`, `t_sense_up`,
-`t_latch_up` and `t_iso_up` in `rtl/params/agorom_ff_hot.params`, from `make model-params`).
+(1) The sum of the strobe, latch and clamp delays of a rising Q (`t_clk_le`, `t_latch_up` and
+`t_iso_up` in `rtl/params/agorom_ff_hot.params`, from the model bench at ff_hot), to Q's midpoint.
 
 The wake bench lets PD fall 0.5 ns after a CLK fall, the worst phase, and RDEN rises at the fourth
 fall. A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
@@ -225,8 +225,10 @@ step.
 has the macro's pins (Q and A as buses) and the module name `agorom`, so it replaces the macro in a
 netlist. It holds the sequencer's own RTL, VDDR as a real rail that the header charges and the clamp
 discharges, PG from the rail, and each column's read as equations: the pre-charge level, the kick
-step, the cell's discharge of the bitline against the keeper, the trip decision and the latch. The
-words come from `rom/code.hex`.
+step, the cell's discharge of the bitline against the keeper and the trip decision. The latches open
+at the replica's strobe, `t_clk_le` after CLK rises and only while CLK is high, and close at CLK's
+fall, so Q moves at most once in a read. A 0 that would be decided after CLK's fall is lost, as the
+auto-zero loses it in the column. The words come from `rom/code.hex`.
 
 ### 7.1 Use
 
@@ -247,35 +249,43 @@ VDD gives an unknown word. The model's VDD current is the real variable `i_vdd` 
 The model bench (`benches/model.tcl`) runs the block decks at one corner with column 0 as
 extracted and writes the parameter file: the timing block and decoder (`benches/blocks/timing.sp`),
 the header and detector, the clamp, the sequencer, the column with ideal phases
-(`benches/model/column.sp`) and the cell and keeper currents (`benches/model/cell.sp`). Each line of
-the file names the measure that it came from. `make model-params` writes the committed copies.
+(`benches/model/column.sp`) and the cell and keeper currents (`benches/model/cell.sp`). The ideal
+phases of the column run are placed at the edges that the timing run printed at the same corner.
+Each line of the file names the measure that it came from. `make model-params` writes the committed
+copies.
 
 ### 7.3 Accuracy
 
 The model bench also runs the access bench's deck at its corner and compares the model's access
-time with the extracted column's. The figures below come from `make model-params`.
+time with the extracted column's. The figures below come from the model bench, one run of
+`signoff sim signoff/agorom.toml model --corner NAME` at each corner, with column 0 extracted and the
+other blocks as schematics, and the committed parameter files are those runs' files.
 
-| Corner  | Access, extracted column | Access, model | Error  | Wake-up, wake bench | Wake-up, model |
-|---------|--------------------------|---------------|--------|---------------------|----------------|
-| tt      | 1.924 ns                 | 1.929 ns      | 0.24%  | 71.3 ns             | 71.4 ns        |
-| ss_cold | 3.398 ns                 | 3.138 ns      | 7.7%   | 72.8 ns             | 72.6 ns        |
-| ff_hot  | 1.335 ns                 | 1.360 ns      | 1.9%   | 70.8 ns             | 70.8 ns        |
-| sf_cold | 2.614 ns                 | 2.431 ns      | 7.0%   | 72.1 ns             | 71.9 ns        |
-| fs_hot  | 1.697 ns                 | 1.732 ns      | 2.0%   | 71.2 ns             | 71.2 ns        |
+| Corner  | Access, extracted column | Access, model | Error  | Wake-up, model |
+|---------|--------------------------|---------------|--------|----------------|
+| tt      | 1.437 ns                 | 1.612 ns      | 12.2%  | 71.1 ns        |
+| ss_cold | 2.393 ns                 | 2.705 ns      | 13.0%  | 72.2 ns        |
+| ff_hot  | 1.018 ns                 | 1.133 ns      | 11.3%  | 70.6 ns        |
+| sf_cold | 1.892 ns                 | 2.115 ns      | 11.8%  | 71.6 ns        |
+| fs_hot  | 1.353 ns                 | 1.490 ns      | 10.1%  | 70.9 ns        |
 
-The wake bench's figures in this table are from the sign-off run, and the model bench at tt in the
-sign-off run gave the same tt figures as `make model-params`. The model's supply current is the sum
-of the block runs' currents, so it does not see the currents that flow between blocks. It reads
-12% to 16% above the wake bench in reads, and within 1% of the pdcur bench at ff_hot in power-down.
-The table below compares them.
+The model is slower than the column at every corner. In the model, Q falls 0.27 ns after the strobe
+at tt, so the column's Q, within 10% of VSS at 1.437 ns, points to a strobe near 1.13 ns in the
+core, against the 1.30 ns of the timing bench, whose phase lines carry estimated loads. The access
+runs do not save LE, so that is inferred, not measured. The wake bench was not run for these
+parameters, so the model's wake-up is given alone.
 
-| Corner  | Read power, wake bench | Read power, model | Power-down current, pdcur bench | Power-down current, model |
-|---------|------------------------|-------------------|---------------------------------|---------------------------|
-| tt      | 0.310 mW               | 0.358 mW          |                                 | 0.0014 uA                 |
-| ss_cold | 0.190 mW               | 0.218 mW          |                                 | 0.0189 uA                 |
-| ff_hot  | 0.625 mW               | 0.724 mW          | 0.0099 uA                       | 0.0098 uA                 |
-| sf_cold | 0.187 mW               | 0.219 mW          |                                 | 0.0010 uA                 |
-| fs_hot  | 0.541 mW               | 0.618 mW          |                                 | 0.0056 uA                 |
+The model's supply current is the sum of the block runs' currents, so it does not see the currents
+that flow between blocks. The wake and pdcur benches were not run for these parameters, so the
+table below gives the model alone.
+
+| Corner  | Read power, model | Power-down current, model |
+|---------|-------------------|---------------------------|
+| tt      | 0.501 mW          | 0.0014 uA                 |
+| ss_cold | 0.318 mW          | 0.0189 uA                 |
+| ff_hot  | 0.781 mW          | 0.0098 uA                 |
+| sf_cold | 0.299 mW          | 0.0010 uA                 |
+| fs_hot  | 0.772 mW          | 0.0056 uA                 |
 
 The pdcur bench runs at ff_hot only, where the specification binds the power-down current. The
 model's 0.0189 uA at ss_cold is almost all one cell: the hold buffer dlygate4sd3_1 that the stock
@@ -285,9 +295,7 @@ BSIM's own parameter check (Dsub and Pclm negative), which the `ng_nomodcheck` s
 sign-off's ngspice start-up file lets through, so the figure is an artefact of the model rather than a leak to expect
 on silicon.
 
-The specification binds the model at tt only. The model is fastest against the column at the slow
-corners, where the phase generator's slower edges delay the decision more than the column run's
-straight ramps do.
+The specification binds the model at tt only.
 
 ## 8 Sequencer
 
