@@ -76,7 +76,7 @@ XN2 stack1   HIGH stack2 VSS  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as
 XN3 stack2   LOW  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ stack of 3, driver gate
 
 * word-line driver
-XP4 WL select_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ 16 cell gates and wire, 21 fF
+XP4 WL select_b VDDR VDDR sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ 21 fF, word line 100 ps ahead of KICK at ff_hot
 XN4 WL select_b VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ WL fall not timed
 
 .ends agorom_decoder_row
