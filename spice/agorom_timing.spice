@@ -52,7 +52,7 @@ XN9 AZB read_b    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.4
 * ----------------------------------------------------------------------------
 
 * PRE waits for the replica's word line rather than WLEN, because the word
-* lines fall about 0.23 ns after WLEN, as late as PRE would rise from it.
+* lines fall about 0.29 ns after WLEN at tt, later than PRE would rise from it.
 * The replica row has a data row's driver and load, so it tracks them at
 * every corner.
 * pre_hold = NOR(clock_high, RWL), high once CLK and RWL are both low
