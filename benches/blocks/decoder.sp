@@ -1,6 +1,6 @@
-agorom_decoder word-line delay and one-hot check
+agorom_decoder word-line delay, one-hot and replica row check
 * ----------------------------------------------------------------------------
-* decoder.sp  word-line delay and one-hot check of agorom_decoder
+* decoder.sp  word lines, replica row and one-hot check of agorom_decoder
 * ----------------------------------------------------------------------------
 
 * supplies
@@ -29,7 +29,7 @@ XBUF3 a3_in 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_1
 
 * block under test
 XDECODER a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
-+ wl12 wl13 wl14 wl15 vddr 0 agorom_decoder
++ wl12 wl13 wl14 wl15 rwl vddr 0 agorom_decoder
 
 * wire loads
 CA0   a0   0 10f   $ estimate, wire from the sequencer
@@ -55,10 +55,11 @@ CWL12 wl12 0 21.2f $ estimate
 CWL13 wl13 0 21.2f $ estimate
 CWL14 wl14 0 21.2f $ estimate
 CWL15 wl15 0 21.2f $ estimate
+CRWL  rwl  0 21f   $ estimate, 16 unprogrammed gates on the replica row, wire
 
 .control
 set num_threads=1
-save wlen a0 a1 a2 a3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddr vvddr#branch
+save wlen rwl a0 a1 a2 a3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddr vvddr#branch
 tran 2p 120n 0 20p
 
 let vsupply = -1
@@ -76,6 +77,8 @@ let wl_errors = 0
 let t_wlen_wl_ps = 0
 let t_wlen_wl_min_ps = 1e6
 let t_wlen_wl_fall_ps = 0
+let t_wlen_rwl_ps = 0
+let t_wlen_rwl_fall_ps = 0
 let i_average = 1
 foreach address $addresses
   let window_start = 20e-9*cycle
@@ -108,6 +111,29 @@ foreach address $addresses
     let wl_errors = wl_errors + 1
   end
 
+  * replica row, one full swing at every address
+  let rwl_up = -1
+  let rwl_down = -1
+  let replica_peak = -1
+  meas tran rwl_up       when v(rwl)=$&half rise=1 td=$&window_start
+  meas tran rwl_down     when v(rwl)=$&half fall=1 td=$&window_start
+  meas tran replica_peak max v(rwl) from=$&window_start to=$&window_stop
+  if rwl_up < 0 | rwl_down < 0 | replica_peak < -0.5
+    let meas_failures = meas_failures + 1
+  end
+  let rise_ps = (rwl_up - wlen_up)*1e12
+  let fall_ps = (rwl_down - wlen_down)*1e12
+  if rise_ps > t_wlen_rwl_ps
+    let t_wlen_rwl_ps = rise_ps
+  end
+  if fall_ps > t_wlen_rwl_fall_ps
+    let t_wlen_rwl_fall_ps = fall_ps
+  end
+  if replica_peak < 0.9*vsupply | rwl_up > window_stop | rwl_down > window_stop
+    let wl_errors = wl_errors + 1
+    echo "replica row wrong with address $address"
+  end
+
   * every row, selected one full swing, others quiet
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let peak = -1
@@ -135,7 +161,8 @@ if i_average > 0
 end
 let i_vddr_ua = -i_average*1e6
 
-print t_wlen_wl_ps t_wlen_wl_min_ps t_wlen_wl_fall_ps i_vddr_ua cycle wl_errors meas_failures
+print t_wlen_wl_ps t_wlen_wl_min_ps t_wlen_wl_fall_ps t_wlen_rwl_ps t_wlen_rwl_fall_ps
+print i_vddr_ua cycle wl_errors meas_failures
 .endc
 
 .end
