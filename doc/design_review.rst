@@ -212,10 +212,13 @@ came from building that read, and are kept here because the plan changed with th
        line to D 1.23 ns through a NOR 0.27 V above trip, a strobe margin and a two-stage driver
        came to about 3.1 ns.
      - serious
-     - The word line waits for AZ and PRE only. D comes from a half-size copy of the sense
-       inverter, whose threshold is within 6 mV of trip. The latch opens on a strobe from a
-       replica column and has an input buffer, and its output driver takes the latch node.
-     - Own row ``access_fast``, at most 2.5 ns at ss_cold on the extracted column. The timing
+     - The word line waits for AZ and PRE only. D comes from a data stage built like the sense,
+       an NMOS against a long PMOS load, whose threshold sits near trip (16 mV above it at ss,
+       9 mV below at ff, DC runs). The latch opens on a strobe from a replica column and has an
+       input buffer, and its output driver takes the latch node.
+     - Closed. Own row ``access_fast``, at most 2.5 ns at ss_cold on the extracted column:
+       2.258 ns (access bench, ``signoff sim`` at revision 1d4a42f), and 2.301 ns at worst over
+       the six crossings (``make crossings`` at the same revision, SIGNOFF PASS). The timing
        bench prints every gap.
    * - 23
      - Seventeen slices and a 50 x 50 um sequencer die already exceed the 7,500 um2 area budget.
@@ -226,15 +229,21 @@ came from building that read, and are kept here because the plan changed with th
      - A word line that rises before KICK has finished shrinks the step taken at its rise.
      - minor
      - KICK is set by WLEN, so the step is taken 0.2 ns after KICK reaches 90% of its swing.
-     - The mc bench's ``step_mv`` and ``decision_pct``, and own row ``decision_margin``.
+     - Closed. The mc bench's ``step_mv`` and ``decision_pct``, and own row
+       ``decision_margin``: 92.9% at 1.62 V and 88.1% at 1.539 V (mc bench at ss_cold,
+       ``--samples 0``, column 0 from its schematic, revision 1d4a42f), 88.6% at worst over the
+       crossings. The word line led KICK by at least 105.9 ps in the timing bench over the
+       crossings (``gap_rwl_kick``).
    * - 25
      - WLEN waited for LE, which would now wait for the word line, and a strobe taken from D
        would have fired at once on the provisional 1.
      - minor
      - WLEN has no LE input. The strobe comes from the replica's data stage, which rests high and
        falls once, in its 0-read.
-     - The timing bench's gaps, own row ``q_once`` at every corner and the planted fault
-       ``strobe_without_replica``.
+     - Closed. The timing bench's gaps, at least 105.9 ps over the crossings; own row
+       ``q_once`` at every corner, at most 0.08% of VDD (access bench at the five corners,
+       ``signoff sim`` at revision 1d4a42f, column 0 extracted) and 0.07% over the crossings;
+       the planted fault ``strobe_without_replica``, caught by ``q_once``.
    * - 26
      - With RDEN low after reads, the sense load pulled X to VDDR through the closed auto-zero
        gate, and Cc lifted a bitline left at VDDR to 2.54 V at ff_hot. Opening the gate whenever
@@ -260,3 +269,49 @@ came from building that read, and are kept here because the plan changed with th
        X, so the gate conducts well; only the last millivolts settle slowly. The budget of
        finding 5 is replaced by the residual that it served.
      - Own row ``residual_history``. The azloop bench still prints ``gate_rc_ns``.
+
+The planted fault of ``residual_history`` was chosen from slips run on the schematic at revision
+d4c2902 (mc bench at ss_cold, ``--samples 0``, column 0 from its schematic), each as a copy of the
+sense with one change. The table gives ``residual_pct`` at 1.62 V and 1.539 V against the row's
+25%. The loop corrects an error from above with the sense NMOS's full current, so most slips of
+the auto-zero gate or the load leave the residual inside the row; such slips are not caught by it,
+and the row is kept as the limit that the plan set rather than tightened to catch them. The slip
+that removes the loop's current during auto-zero, the footer driven by the read phase, is caught,
+and is the planted fault ``footer_on_read_phase``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Sense as run
+     - 1.62 V
+     - 1.539 V
+     - Caught
+   * - As designed
+     - 3.93%
+     - 6.16%
+     - (no fault)
+   * - Auto-zero NMOS XTN at the minimum 0.42 um
+     - 8.29%
+     - 11.76%
+     - no
+   * - XTN and its PMOS XTP both at the minimum
+     - 8.15%
+     - 11.62%
+     - no
+   * - Sense NMOS XMN at the minimum 0.42 um
+     - 11.6%
+     - 15.5%
+     - no
+   * - Sense load XML 1.4 um long
+     - 5.56%
+     - 7.53%
+     - no
+   * - Sense load XML 4 um long
+     - 23.5%
+     - 24.5%
+     - no
+   * - Footer on the read phase
+     - 48.5%
+     - 57.2%
+     - yes

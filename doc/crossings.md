@@ -20,158 +20,138 @@ configuration there.
 ## 2 Benches and rows
 
 The shortest bench of each block runs once at each crossing. The block decks under
-`benches/blocks/` run under `signoff sim` as they are, and the column is covered by the hold, mc
-and azloop benches and by the core's access bench. The mc bench runs its nominal sample only. The
-rows below judge figures that the benches already print, against a limit of the specification or a
-block budget.
+`benches/blocks/` run as they are, and the column is covered by the hold, mc and azloop benches and
+by the core's access bench. Column 0 is the drawn column, extracted by Magic, in every bench that
+holds it; the timing generator, the replica, the decoder, the other fifteen columns, the header, the
+detector, the clamps and the routed sequencer are simulated from their netlists with estimated wire
+loads. The mc bench runs its nominal sample only, on its worst history: the first read after RDEN
+as a 0, a run of 0s and every transition. The access bench reads bit 0 from the first read after
+RDEN, through a run of six 0s and every transition. Each row judges a figure that its bench already
+prints, against a limit of the specification or a block budget.
 
-| Bench   | Holds                        | Rows                                                                                      |
-|---------|------------------------------|-------------------------------------------------------------------------------------------|
-| timing  | agorom_timing, agorom_decoder | gap_min_ps at least 100 ps, rden_low_ok at least 1, meas_failures at most 0              |
-| decoder | agorom_decoder               | wl_errors at most 0, t_wlen_wl_ps at most 600 ps, meas_failures at most 0                 |
-| header  | agorom_header, agorom_pgood  | t_vddr95_ns and t_pg_ns at most 30 ns, vddr_min_read_pct at least 95%, failures at most 0 |
-| iso     | agorom_iso                   | failures at most 0                                                                        |
-| seq     | agorom_seq                   | seq_errors at most 0, edges at most 4, i_pd_ua at most 0.5 uA, failed_measurements at most 0 |
-| access  | agorom_core                  | t_access_ns at most 7 ns (stretch 4 ns), step_mv 100 mV to 250 mV, bl_over_mv and bl_under_mv at most 200 mV |
-| hold    | agorom_col0                  | hold_ok at least 1                                                                        |
-| mc      | agorom_col0                  | reads_ok at least 1, decision_pct at least 75%, step_mv 100 mV to 250 mV                  |
-| azloop  | agorom_col0                  | phase_margin_deg at least 45 deg, gate_rc_ns at most 1 ns                                 |
+| Bench   | Holds                         | Rows                                                                                   |
+|---------|-------------------------------|----------------------------------------------------------------------------------------|
+| timing  | agorom_timing, agorom_decoder, agorom_replica | timing_order (gap_min_ps at least 100 ps), timing_idle, timing_measures   |
+| decoder | agorom_decoder                | decoder_one_hot, decoder_delay (t_wlen_wl_ps at most 600 ps), decoder_measures         |
+| header  | agorom_header, agorom_pgood   | header_wake and header_pgood (at most 30 ns), header_rail (at least 95%), header_measures |
+| iso     | agorom_iso                    | iso_measures                                                                           |
+| seq     | agorom_seq, routed            | seq_function, seq_wake_edges (at most 4), seq_pd_current (at most 0.5 uA), seq_measures |
+| access  | agorom_core                   | access (at most 7 ns, stretch 4 ns), q_once (at most 10%), access_step (100 mV to 250 mV), access_bitline_high and access_bitline_low (at most 200 mV) |
+| hold    | agorom_col0                   | read1_hold                                                                             |
+| mc      | agorom_col0                   | column_reads, decision_margin (at least 75%), column_step (100 mV to 250 mV), residual (at most 25%) |
+| azloop  | agorom_col0                   | autozero_stability (at least 45 deg)                                                   |
 
-The sequencer's i_pd_ua comes from the ngspice models of the kit cells, which leak far less than the
-kit's Liberty tables. The wake and pdcur benches of the whole macro, the mismatch samples and the
-mc bench with VDDR at 95% of VDD are not run at the crossings.
+The sequencer's i_pd_ua comes from the ngspice models of the kit cells. The wake and pdcur benches
+of the whole macro, the mismatch samples and the mc bench with VDDR at 95% of VDD are not run at the
+crossings.
 
 ## 3 Running the crossings
 
-`make crossings` runs `scripts/crossings.tcl`, which runs every bench at every crossing, two runs at
-a time on one core each, and takes about 9 minutes. Each run is one command of the form below, with
-its own folder under `build/crossings/`.
-
-    signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/BENCH/CROSSING
-
-The script collects the rows that each run printed and writes `build/crossings/results.md`, with the
-command of every run. A run that fails, prints no figure or leaves out one of its rows is counted
-as failed. The run name is the commit of the checkout followed by a digest of the input files, which
-are listed with their own digests in `build/crossings/inputs.txt`, so it carries no date.
+`make crossings` runs `signoff run benches/crossings.toml`, which runs every bench at every
+crossing and writes its report to `build/signoff/crossings/`: `report.json` with the verdict,
+`spec/table.md` with each row's worst figure and `spec/values.csv` with every figure at every
+crossing. It took 7 min 6 s on 8 cores (45 min of CPU time).
 
 ## 4 Results
 
-Every bench met every row at every crossing in run `crossings-677e6619c0-28312fb4`, with column 0
-on the schematic. The table gives each run's figures to four significant digits.
+The run of `make crossings` at revision 1d4a42f ended SIGNOFF PASS: every row was met at every
+crossing, and no run failed. Its table, `build/signoff/crossings/spec/table.md`, is copied below as
+signoff wrote it. "Met on the schematic" means that the blocks other than column 0 were simulated
+from their netlists.
 
-| Bench   | Crossing | Column 0  | Result | Figures |
-|---------|----------|-----------|--------|---------|
-| timing  | X1 | not held  | met | gap_min_ps = 207.5 ps, rden_low_ok = 1, meas_failures = 0 |
-| timing  | X2 | not held  | met | gap_min_ps = 290.9 ps, rden_low_ok = 1, meas_failures = 0 |
-| timing  | X3 | not held  | met | gap_min_ps = 207.5 ps, rden_low_ok = 1, meas_failures = 0 |
-| timing  | X4 | not held  | met | gap_min_ps = 225.7 ps, rden_low_ok = 1, meas_failures = 0 |
-| timing  | X5 | not held  | met | gap_min_ps = 332.4 ps, rden_low_ok = 1, meas_failures = 0 |
-| timing  | X6 | not held  | met | gap_min_ps = 153.6 ps, rden_low_ok = 1, meas_failures = 0 |
-| decoder | X1 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 131.8 ps, meas_failures = 0 |
-| decoder | X2 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 186 ps, meas_failures = 0 |
-| decoder | X3 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 142.6 ps, meas_failures = 0 |
-| decoder | X4 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 161.9 ps, meas_failures = 0 |
-| decoder | X5 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 198.1 ps, meas_failures = 0 |
-| decoder | X6 | not held  | met | wl_errors = 0, t_wlen_wl_ps = 104.8 ps, meas_failures = 0 |
-| header  | X1 | not held  | met | t_vddr95_ns = 2.902 ns, t_pg_ns = 3.049 ns, vddr_min_read_pct = 98.65 %, failures = 0 |
-| header  | X2 | not held  | met | t_vddr95_ns = 4.443 ns, t_pg_ns = 4.84 ns, vddr_min_read_pct = 97.84 %, failures = 0 |
-| header  | X3 | not held  | met | t_vddr95_ns = 3.532 ns, t_pg_ns = 3.742 ns, vddr_min_read_pct = 98.01 %, failures = 0 |
-| header  | X4 | not held  | met | t_vddr95_ns = 3.89 ns, t_pg_ns = 4.185 ns, vddr_min_read_pct = 98.02 %, failures = 0 |
-| header  | X5 | not held  | met | t_vddr95_ns = 4.444 ns, t_pg_ns = 4.757 ns, vddr_min_read_pct = 97.86 %, failures = 0 |
-| header  | X6 | not held  | met | t_vddr95_ns = 2.641 ns, t_pg_ns = 2.76 ns, vddr_min_read_pct = 98.62 %, failures = 0 |
-| iso     | X1 | not held  | met | failures = 0 |
-| iso     | X2 | not held  | met | failures = 0 |
-| iso     | X3 | not held  | met | failures = 0 |
-| iso     | X4 | not held  | met | failures = 0 |
-| iso     | X5 | not held  | met | failures = 0 |
-| iso     | X6 | not held  | met | failures = 0 |
-| seq     | X1 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.001069 uA, failed_measurements = 0 |
-| seq     | X2 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.0008187 uA, failed_measurements = 0 |
-| seq     | X3 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.004103 uA, failed_measurements = 0 |
-| seq     | X4 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.002498 uA, failed_measurements = 0 |
-| seq     | X5 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.000646 uA, failed_measurements = 0 |
-| seq     | X6 | not held  | met | seq_errors = 0, edges = 3, i_pd_ua = 0.005747 uA, failed_measurements = 0 |
-| access  | X1 | schematic | met | t_access_ns = 1.685 ns, step_mv = 207.4 mV, bl_over_mv = -93.7 mV, bl_under_mv = 5.866 mV |
-| access  | X2 | schematic | met | t_access_ns = 2.637 ns, step_mv = 166.3 mV, bl_over_mv = -145.9 mV, bl_under_mv = 5.418 mV |
-| access  | X3 | schematic | met | t_access_ns = 1.604 ns, step_mv = 162 mV, bl_over_mv = 86.78 mV, bl_under_mv = 7.219 mV |
-| access  | X4 | schematic | met | t_access_ns = 2.155 ns, step_mv = 164.6 mV, bl_over_mv = 110.6 mV, bl_under_mv = 5.93 mV |
-| access  | X5 | schematic | met | t_access_ns = 2.496 ns, step_mv = 152.2 mV, bl_over_mv = -155.3 mV, bl_under_mv = 6.28 mV |
-| access  | X6 | schematic | met | t_access_ns = 1.217 ns, step_mv = 203.2 mV, bl_over_mv = 121.9 mV, bl_under_mv = 6.214 mV |
-| hold    | X1 | schematic | met | hold_ok = 1 |
-| hold    | X2 | schematic | met | hold_ok = 1 |
-| hold    | X3 | schematic | met | hold_ok = 1 |
-| hold    | X4 | schematic | met | hold_ok = 1 |
-| hold    | X5 | schematic | met | hold_ok = 1 |
-| hold    | X6 | schematic | met | hold_ok = 1 |
-| mc      | X1 | schematic | met | reads_ok = 1, decision_pct = 103 %, step_mv = 171.9 mV |
-| mc      | X2 | schematic | met | reads_ok = 1, decision_pct = 102.3 %, step_mv = 150.1 mV |
-| mc      | X3 | schematic | met | reads_ok = 1, decision_pct = 105.1 %, step_mv = 126.1 mV |
-| mc      | X4 | schematic | met | reads_ok = 1, decision_pct = 104.5 %, step_mv = 143.1 mV |
-| mc      | X5 | schematic | met | reads_ok = 1, decision_pct = 118.3 %, step_mv = 135.3 mV |
-| mc      | X6 | schematic | met | reads_ok = 1, decision_pct = 102.8 %, step_mv = 168.2 mV |
-| azloop  | X1 | schematic | met | phase_margin_deg = 91.19 deg, gate_rc_ns = 0.07612 ns |
-| azloop  | X2 | schematic | met | phase_margin_deg = 90.32 deg, gate_rc_ns = 0.4613 ns |
-| azloop  | X3 | schematic | met | phase_margin_deg = 90.54 deg, gate_rc_ns = 0.1128 ns |
-| azloop  | X4 | schematic | met | phase_margin_deg = 89.21 deg, gate_rc_ns = 0.784 ns |
-| azloop  | X5 | schematic | met | phase_margin_deg = 91.73 deg, gate_rc_ns = 0.2845 ns |
-| azloop  | X6 | schematic | met | phase_margin_deg = 91.31 deg, gate_rc_ns = 0.06199 ns |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest gap between ordered phase edges of both orders | at least 100 | 105.9 | ps | x6_ff_hot_high_rc | 105.9 | 176.57 | met on the schematic |
+| Phases at their idle levels with RDEN low | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
+| Timing bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| Word lines, selected one at full swing in its cycle, every other one quiet | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| WLEN rise to word-line rise, worst address (access budget of decoder and word line) | at most 600 | 163.4 | ps | x5_ss_cold_low_rc | 90.01 | 163.4 | met on the schematic |
+| Decoder bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| SLEEP fall to VDDR at 95% of VDD (wake budget of VDDR and PG) | at most 30 | 4.4435 | ns | x5_ss_cold_low_rc | 2.6412 | 4.4435 | met on the schematic |
+| SLEEP fall to PG rise (wake budget of VDDR and PG) | at most 30 | 4.8398 | ns | x2_ss_hot | 2.7605 | 4.8398 | met on the schematic |
+| Lowest VDDR during reads, share of VDD (rail budget) | at least 95 | 97.844 | % | x2_ss_hot | 97.844 | 98.645 | met on the schematic |
+| Header bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| Output clamp bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| Sequencer rows, QV and READY sampled before each CLK fall, wrong samples | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| CLK falls from PD fall to RDEN rise (wake budget, RDEN at the fourth) | at most 4 | 3 |  | x1_ss_hv_cold | 3 | 3 | met on the schematic |
+| Sequencer and clock gate current in power-down with CLK running (ngspice models, PD budget) | at most 0.5 | 0.47937 | uA | x1_ss_hv_cold | 0.0036526 | 0.47937 | met on the schematic |
+| Sequencer bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
+| Access time, CLK rise to Q0 within 10% of its final value, worst transition and history | at most 7 | 2.301 | ns | x2_ss_hot | 1.058 | 2.301 | met on the schematic |
+| Access time, stretch | at most 4 | 2.301 | ns | x2_ss_hot | 1.058 | 2.301 | met on the schematic (stretch) |
+| Q toward the wrong rail while a bit keeps its value, share of VDD | at most 10 | 0.07 | % | x6_ff_hot_high_rc | 0.04 | 0.07 | met on the schematic |
+| Kick step on X at the 1-read of row 5 (step budget) | at least 100, at most 250 | 138.53 | mV | x5_ss_cold_low_rc | 138.53 | 185.59 | met on the schematic |
+| Bitline peak above VDDR over the run (bitline budget) | at most 200 | -99.963 | mV | x6_ff_hot_high_rc | -271.72 | -99.963 | met on the schematic |
+| Bitline dip below VSS over the run (bitline budget) | at most 200 | 7.9217 | mV | x5_ss_cold_low_rc | 6.588 | 7.9217 | met on the schematic |
+| Read-1 hold, fifteen programmed cells off on the bitline and CLK held high 30 ns | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
+| Column 0 reads its 0s and 1s, nominal sample | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
+| Decision margin, worst of a 1 after seven 0s, a 1 after a 1, a 1 after a 0 and a 1 after two 1s, share of the step | at least 75 | 88.603 | % | x3_ff_lv_hot | 88.603 | 95.02 | met on the schematic |
+| Kick step on X after the long auto-zero (step budget) | at least 100, at most 250 | 131.16 | mV | x3_ff_lv_hot | 131.16 | 172.41 | met on the schematic |
+| Phase margin of the auto-zero loop | at least 45 | 84.257 | deg | x5_ss_cold_low_rc | 84.257 | 93.054 | met on the schematic |
+| X minus the settled trip at every AZ fall over the worst history, share of the step | at most 25 | 10.017 | % | x6_ff_hot_high_rc | 5.1298 | 10.017 | met on the schematic |
 
-## 5 Column 0 extracted
+## 5 Figures at each crossing
 
-Once column 0 was drawn, its `[[cell]]` entry in `benches/crossings.toml` took the layout key, and
-the benches that hold it ran again on the extraction, in run `crossings-677e6619c0-5ef8857e`:
+The figures below are copied from the same run's `build/signoff/crossings/spec/values.csv`, to four
+significant digits. A negative bitline peak above VDDR means that the bitline stayed below the rail.
 
-    tclsh scripts/crossings.tcl -bench access,hold,mc,azloop -out build/crossings/extracted -jobs 4
-
-Every row was met at every crossing. The timing generator, the decoder and the other fifteen columns
-stay schematic in both runs. The table gives each run's figures to four significant digits.
-
-| Bench   | Crossing | Column 0  | Result | Figures |
-|---------|----------|-----------|--------|---------|
-| access  | X1 | extracted | met | t_access_ns = 1.978 ns, step_mv = 176.8 mV, bl_over_mv = -158.5 mV, bl_under_mv = 7.376 mV |
-| access  | X2 | extracted | met | t_access_ns = 3.11 ns, step_mv = 142.3 mV, bl_over_mv = -198.5 mV, bl_under_mv = 6.734 mV |
-| access  | X3 | extracted | met | t_access_ns = 1.877 ns, step_mv = 134 mV, bl_over_mv = 65.79 mV, bl_under_mv = 8.288 mV |
-| access  | X4 | extracted | met | t_access_ns = 2.513 ns, step_mv = 138.5 mV, bl_over_mv = 88.84 mV, bl_under_mv = 7.127 mV |
-| access  | X5 | extracted | met | t_access_ns = 2.889 ns, step_mv = 127.1 mV, bl_over_mv = -293.7 mV, bl_under_mv = 8.084 mV |
-| access  | X6 | extracted | met | t_access_ns = 1.415 ns, step_mv = 177.2 mV, bl_over_mv = 99.11 mV, bl_under_mv = 7.512 mV |
-| hold    | X1 | extracted | met | hold_ok = 1 |
-| hold    | X2 | extracted | met | hold_ok = 1 |
-| hold    | X3 | extracted | met | hold_ok = 1 |
-| hold    | X4 | extracted | met | hold_ok = 1 |
-| hold    | X5 | extracted | met | hold_ok = 1 |
-| hold    | X6 | extracted | met | hold_ok = 1 |
-| mc      | X1 | extracted | met | reads_ok = 1, decision_pct = 102.4 %, step_mv = 153.9 mV |
-| mc      | X2 | extracted | met | reads_ok = 1, decision_pct = 100.4 %, step_mv = 133.2 mV |
-| mc      | X3 | extracted | met | reads_ok = 1, decision_pct = 104.1 %, step_mv = 110.8 mV |
-| mc      | X4 | extracted | met | reads_ok = 1, decision_pct = 103.1 %, step_mv = 126.4 mV |
-| mc      | X5 | extracted | met | reads_ok = 1, decision_pct = 116.5 %, step_mv = 115.7 mV |
-| mc      | X6 | extracted | met | reads_ok = 1, decision_pct = 102.6 %, step_mv = 150.2 mV |
-| azloop  | X1 | extracted | met | phase_margin_deg = 91.14 deg, gate_rc_ns = 0.08906 ns |
-| azloop  | X2 | extracted | met | phase_margin_deg = 90.37 deg, gate_rc_ns = 0.5392 ns |
-| azloop  | X3 | extracted | met | phase_margin_deg = 90.65 deg, gate_rc_ns = 0.1389 ns |
-| azloop  | X4 | extracted | met | phase_margin_deg = 89.22 deg, gate_rc_ns = 0.9359 ns |
-| azloop  | X5 | extracted | met | phase_margin_deg = 91.62 deg, gate_rc_ns = 0.3516 ns |
-| azloop  | X6 | extracted | met | phase_margin_deg = 91.37 deg, gate_rc_ns = 0.07237 ns |
+| Row | Unit | X1 | X2 | X3 | X4 | X5 | X6 |
+|---|---|---|---|---|---|---|---|
+| timing_order | ps | 123.4 | 173.9 | 132.1 | 146.3 | 176.6 | 105.9 |
+| timing_idle |  | 1 | 1 | 1 | 1 | 1 | 1 |
+| timing_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| decoder_one_hot |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| decoder_delay | ps | 111 | 162.5 | 123 | 145.6 | 163.4 | 90.01 |
+| decoder_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| header_wake | ns | 2.902 | 4.443 | 3.532 | 3.89 | 4.444 | 2.641 |
+| header_pgood | ns | 3.049 | 4.84 | 3.742 | 4.185 | 4.757 | 2.76 |
+| header_rail | % | 98.65 | 97.84 | 98.01 | 98.02 | 97.86 | 98.62 |
+| header_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| iso_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| seq_function |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| seq_wake_edges |  | 3 | 3 | 3 | 3 | 3 | 3 |
+| seq_pd_current | uA | 0.4794 | 0.3903 | 0.006174 | 0.003653 | 0.01874 | 0.009246 |
+| seq_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| access | ns | 1.354 | 2.301 | 1.417 | 1.893 | 2.105 | 1.058 |
+| access_stretch | ns | 1.354 | 2.301 | 1.417 | 1.893 | 2.105 | 1.058 |
+| q_once | % | 0.06 | 0.05 | 0.06 | 0.05 | 0.04 | 0.07 |
+| access_step | mV | 185.6 | 151 | 139.2 | 144.9 | 138.5 | 180.1 |
+| access_bitline_high | mV | -137.1 | -271.7 | -136.5 | -190.8 | -247.7 | -99.96 |
+| access_bitline_low | mV | 7.836 | 6.588 | 7.819 | 7.127 | 7.922 | 7.568 |
+| read1_hold |  | 1 | 1 | 1 | 1 | 1 | 1 |
+| column_reads |  | 1 | 1 | 1 | 1 | 1 | 1 |
+| decision_margin | % | 91.97 | 93.69 | 88.6 | 95.02 | 89.58 | 89.21 |
+| column_step | mV | 172.4 | 145.6 | 131.2 | 136.8 | 133.2 | 172.1 |
+| autozero_stability | deg | 92.5 | 91.5 | 92.58 | 90.4 | 84.26 | 93.05 |
+| residual | % | 7.036 | 5.13 | 10.01 | 5.18 | 6.019 | 10.02 |
 
 ## 6 Least margins
 
-The rows with the least room at the crossings are listed below, from the extracted column where the
-bench holds it.
+The rows with the least room at the crossings in that run are listed below.
 
-| Figure             | Limit             | Worst     | Crossing | Column 0  |
-|--------------------|-------------------|-----------|----------|-----------|
-| azloop.gate_rc_ns  | at most 1 ns      | 0.936 ns  | X4       | extracted |
-| mc.step_mv         | 100 mV to 250 mV  | 110.8 mV  | X3       | extracted |
-| timing.gap_min_ps  | at least 100 ps   | 153.6 ps  | X6       | not held  |
-| access.bl_over_mv  | at most 200 mV    | 99.11 mV  | X6       | extracted |
-| access.t_access_ns | at most 7 ns      | 3.11 ns   | X2       | extracted |
+| Figure                 | Limit            | Worst      | Crossing |
+|------------------------|------------------|------------|----------|
+| seq.i_pd_ua            | at most 0.5 uA   | 0.479 uA   | X1       |
+| timing.gap_min_ps      | at least 100 ps  | 105.9 ps   | X6       |
+| mc.residual_pct        | at most 25%      | 10.02%     | X6       |
+| mc.decision_pct        | at least 75%     | 88.6%      | X3       |
+| access.t_access_ns     | at most 7 ns (stretch 4 ns) | 2.301 ns | X2 |
 
-The auto-zero gate's time constant at X4 is the figure closest to its budget. On the schematic it
-was 0.784 ns at X4 against 0.405 ns at ss_cold. X settles at 0.797 V at X4, 49% of VDD against 41%
-at ss_cold, so the gate's NMOS, whose source sits at X, has the least drive once VDDR and AZ are at
-95%, and the slow PMOS of the fs process adds little at 85 C. The gate measured 8.09 kOhm at X4
-against 3.58 kOhm at ss_cold. The extraction adds about 15 fF at X, which takes it to 0.936 ns, so
-the budget holds with 6% to spare.
+The sequencer's power-down current is the figure closest to its budget, at the slow corner with
+the high supply (0.479 uA at X1, 0.390 uA at X2), against 0.009 uA at X6, where leakage should be
+highest. It is one cell. One-cell operating-point runs at the crossings' conditions, with the
+run folder's cell netlist and the sign-off's ngspice settings (`ngbehavior=hsa` and
+`ng_nomodcheck`), gave 478 nA at X1, 389 nA at X2 and 18.0 nA at X5 for dlygate4sd3_1, the hold
+buffer that the stock flow puts on the sequencer's reset, with its input low or high, against
+0.008 nA for a buf_1. Without `ngbehavior=hsa` the same cell drew 0.013 nA at X1, and without
+`ng_nomodcheck` ngspice stops on its hvt PMOS at ss ("Dsub = -0.14 is negative", "Pclm = -0.19 is
+not positive"). The current is therefore an artefact of a kit model bin, as in the failure notes'
+section on the model's power-down current; those one-cell decks were run by hand in a scratch
+folder and are not part of the project. The row is met, and the specification binds the
+power-down current at ff_hot.
 
-The step is smallest at X3 (110.8 mV on the extracted column), because the devices' own capacitance
-and the wiring at X are a larger share of the total when the MIM is at its low corner.
+The smallest gap between ordered phase edges is 105.9 ps at X6, the fast process with large
+passives: the replica's word line led KICK by 105.9 ps and PRE's fall led the word line by 106.1 ps
+(`gap_rwl_kick_ps` and `gap_pre_wl_ps` in that run's timing log). The residual is largest at X3 and X6, the fast process at 85 C, about 10% of the
+step against 25% allowed. The access is slowest at X2, slow and hot at the low supply, 2.301 ns,
+above the 2.258 ns of the ss_cold sign-off corner in the bench run of the same revision; the own
+row `access_fast` binds ss_cold only.

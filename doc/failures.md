@@ -277,3 +277,22 @@ deck includes their files itself.
 - `signoff extract` writes no netlist while a port has no label or LVS fails. Magic's flat netlist
   in `build/signoff/column.extract/cells/agorom_col0/flat.spice` still shows the wiring, which is
   how a missing DB link between the latch's two rows was found.
+
+## 28 Pre-charge released with the word lines still high
+
+PRE was released by WLEN's fall, and the word lines fall about 0.23 ns after WLEN at tt, so PRE
+rose only 10 ps after the last word line had fallen (timing bench, `gap_min_ps` = 10 at tt), and a
+programmed cell could fight the pre-charge. The timing block now holds PRE off until the replica
+word line RWL has fallen, which the replica's decoder row drives with the same driver as the real
+rows. PRE then rose 0.24 ns after the word lines at tt and 0.37 ns at ss_cold (timing bench,
+schematic).
+
+## 29 Word line behind KICK at ff_hot
+
+KICK is set by WLEN, so the word line must rise first for the step to land on a bitline that a
+programmed cell already pulls. At ff_hot the replica's word line rose only 84.5 ps before KICK and
+96.1 ps at fs_hot, under the 100 ps that the crossings' `timing_order` row asks of every ordered
+pair of edges. The word-line driver's PMOS went from 2 um to 4 um, and the timing bench then
+printed `gap_min_ps` of 125.5 at tt, 178.1 at ss_cold, 106.0 at ff_hot and 112.0 at fs_hot
+(schematic). The strobe came 0.10 ns earlier at tt and 0.20 ns earlier at ss_cold, as the replica's
+cell turns on sooner.
