@@ -243,7 +243,8 @@ came from building that read, and are kept here because the plan changed with th
      - Closed. The timing bench's gaps, at least 105.9 ps over the crossings; own row
        ``q_once`` at every corner, at most 0.08% of VDD (access bench at the five corners,
        ``signoff sim`` at revision 1d4a42f, column 0 extracted) and 0.07% over the crossings;
-       the planted fault ``strobe_without_replica``, caught by ``q_once``.
+       the planted faults ``strobe_without_replica``, caught by the wrong bits at tt, and
+       ``replica_load_oversized``, caught by ``access_fast`` (doc/failures.md, note 30).
    * - 26
      - With RDEN low after reads, the sense load pulled X to VDDR through the closed auto-zero
        gate, and Cc lifted a bitline left at VDDR to 2.54 V at ff_hot. Opening the gate whenever

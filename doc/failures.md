@@ -296,3 +296,25 @@ pair of edges. The word-line driver's PMOS went from 2 um to 4 um, and the timin
 printed `gap_min_ps` of 125.5 at tt, 178.1 at ss_cold, 106.0 at ff_hot and 112.0 at fs_hot
 (schematic). The strobe came 0.10 ns earlier at tt and 0.20 ns earlier at ss_cold, as the replica's
 cell turns on sooner.
+
+## 30 Planted strobe fault that stopped the bench instead of failing the row
+
+The planted fault `strobe_without_replica` opens the latch at CLK's rise. It was set to be caught
+by `q_once`, which the access bench gives at the five corners. In the run of `.ci/run` at revision
+baf7ef6 it was not caught: HOLD follows LE, so the sense loads went off as soon as the latch opened
+and bits read wrong at tt, ss_cold, sf_cold and fs_hot, where the access bench stops with no
+figure, and a run without a figure is no catch. At ff_hot the reads were right, and Q0 went to 104%
+of VDD toward the wrong rail in a 0 after a 0. Each of its five access runs took 5 to 11 minutes on
+one core, so the fault alone held that CI run to 44 minutes. The fault is now caught by
+`function_tt`: the wake bench at tt counted 161 wrong bits (`signoff sim` on a patched copy). A
+second fault of the new part, the replica's three extra load units drawn at Cc's size, gives a late
+strobe without wrong reads, and `access_fast` catches it: 3.252 ns at ss_cold on a patched copy,
+against 2.5 ns.
+
+## 31 Code-power script stopped by a row of another corner
+
+`make power-code POWER_CORNER=ff_hot` printed both codes' read power (0.681 mW and 0.720 mW) and
+then exited with status 1. `signoff sim` judges every row of its bench at the corner that it runs,
+so the own row `read_power_budget`, which the sign-off binds at tt only, was judged at ff_hot and
+missed, and the script takes a failed `signoff sim` as a failed run. The figures stand; the exit
+status at ff_hot is recorded in the datasheet, section 5.2, and the script is unchanged.
