@@ -5,8 +5,10 @@ transceiver reads it at every wake-up to restore its laser-driver bias, equalise
 Each bit has its own single-ended bitline, coupled to a sense inverter through a MIM capacitor. While
 CLK is low the inverter is shorted input to output, so its input settles at its own trip point. When
 CLK rises a kick capacitor lifts the input a set step above trip, so an unprogrammed cell reads 1 and
-a long-channel keeper regenerates it, while a programmed cell pulls the bitline down and reads 0. The
-whole macro, sequencer included, is simulated as transistors in ngspice.
+a long-channel keeper regenerates it, while a programmed cell pulls the bitline down and reads 0. A
+replica column, whose bitline is heavier than any column's, opens the output latches once it has read
+its own 0, so Q moves once per read. The whole macro, sequencer included, is simulated as
+transistors in ngspice.
 
 ## Block diagram
 
@@ -18,51 +20,69 @@ VDD is always on. VDDR is switched by the header and feeds the timing generator,
   CLK ─┬────┼──► agorom_seq (VDD) ── SLEEP ──► agorom_header ──► VDDR
        │    │       ▲ PG      │ RDEN, A[3:0] ──► A[3:0]   │
        │    │       └── agorom_pgood (VDD, senses VDDR) ◄─┘
-       ├───────────► agorom_timing ──► AZ AZB KICK PRE WLEN FOOT LE LEB
-       │            agorom_decoder ──► WL[15:0]
+       ├───────────► agorom_timing ──► AZ AZB KICK PRE WLEN FOOT HOLD LE LEB
+       │               ▲ RD   ▲ RWL
+       │            agorom_decoder ──► WL[15:0], RWL
        │   16 x agorom_colN: 16 cells on BL, agorom_sense, agorom_latch ──► QL[15:0]
+       │   agorom_replica (programmed cell read on every cycle, heavier bitline) ──► RD
        │   16 x agorom_iso (VDD, 0 while SLEEP) ──► Q[15:0]
 ```
+
+The word line rises once AZ and PRE are low, and KICK follows it. Each column's latch opens when
+the replica column, whose bitline is heavier than any column's, has read its 0 (RD), and closes
+when CLK falls, so Q moves once per read.
 
 ## Results
 
 The figures below come from one `signoff run signoff/agorom.toml`, made by `.ci/run` on a clean
-clone of revision 730afe1. Column 0 is the drawn column,
-extracted by Magic with its wiring capacitance, and every bench that holds it simulates that
-extraction. The other fifteen columns, the timing block, the decoder, the header, the power-good
+clone of revision a0791ac, which ended SIGNOFF PASS. Column 0 is the drawn column, extracted by Magic
+with its wiring capacitance, and every bench that holds it simulates that extraction. The other
+fifteen columns, the replica column, the timing block, the decoder, the header, the power-good
 detector, the clamps and the sequencer are simulated from their SPICE netlists with estimated wire
-loads, so signoff names the status "met on the schematic". Each figure is the worst over the corners
-that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.98 V 85 C). The
-mismatch row ran 40 fixed-seed samples at each of its two corners.
+loads, so signoff names the status "met on the schematic". Each figure is the worst over the
+corners that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.98 V 85 C).
+The mismatch row ran 40 fixed-seed samples at each of its two corners.
 
 | Figure                                        | Limit           | Result          | Corner          | Netlist     |
 |-----------------------------------------------|-----------------|-----------------|-----------------|-------------|
 | Wrong bits, wake and read of the test code    | 0               | 0               | every corner    | extracted   |
-| Wake-up, PD fall to first correct word        | at most 150 ns  | 72.8 ns         | ss_cold         | extracted   |
-| Access time, CLK rise to Q0 within 10%        | at most 7 ns    | 3.40 ns         | ss_cold         | extracted   |
-| Read-1 hold, CLK high 30 ns                   | holds           | holds, 130 mV   | ff_hot          | extracted   |
+| Wake-up, PD fall to first correct word        | at most 150 ns  | 71.5 ns         | ss_cold         | extracted   |
+| Access time, CLK rise to Q0 within 10%, worst history | at most 7 ns | 2.258 ns    | ss_cold         | extracted   |
+| Read-1 hold, CLK high 30 ns                   | holds           | holds, 130.9 mV | ff_hot          | extracted   |
 | Mismatch, reads of 0 and 1 right              | 40 of 40        | 40 of 40        | ss_cold, ff_hot | extracted   |
 | Power-down current                            | at most 2 uA    | 0.0099 uA       | ff_hot          | extracted   |
-| Average read power at 50 MHz                  | at most 0.9 mW  | 0.310 mW        | tt              | extracted   |
-| Auto-zero loop phase margin                   | at least 45 deg | 90.6 deg        | fs_hot          | extracted   |
-| Reads with VDDR at 1.539 V (own row)          | all right       | all right       | ss_cold         | extracted   |
-| Decision margin as a share of the step (own row) | at least 75%  | 121%            | ss_cold         | extracted   |
-| Model access time against the column          | within 15%      | 0.24%           | tt              | extracted   |
+| Average read power at 50 MHz                  | at most 0.9 mW  | 0.440 mW        | tt              | extracted   |
+| Auto-zero loop phase margin                   | at least 45 deg | 86.2 deg        | ss_cold         | extracted   |
+| Model access time against the column          | within 15%      | 13.42%          | tt              | extracted   |
 | Sequencer bench around the model, failed checks | 0              | 0               | no corner       | model       |
 | Sequencer reset test, unknown outputs          | 0               | 0               | no corner       | RTL, netlist |
 | Sequencer worst slack after the stock flow, slow Liberty | at least 0 ns | 0.525 ns | ss_n40C_1v60  | routed      |
 | Sequencer worst slack after the stock flow, fast Liberty | at least 0 ns | 0.123 ns | ff_n40C_1v95  | routed      |
 | Sequencer routing violations                  | 0               | 0               | no corner       | routed      |
+| Access time, worst history (own row `access_fast`) | at most 2.5 ns | 2.258 ns    | ss_cold         | extracted   |
+| Q toward the wrong rail while a bit keeps its value (own row `q_once`) | at most 10% of VDD | 0.08% | ff_hot | extracted |
+| Read power, read path's budget (own row `read_power_budget`) | at most 0.45 mW | 0.440 mW | tt     | extracted   |
+| Residual on X at AZ fall over the step (own row `residual_history`) | at most 25% | 7.07% | ss_cold, 1.539 V | extracted |
+| Decision margin over the step (own row `decision_margin`) | at least 75% | 88.1%     | ss_cold, 1.539 V | extracted  |
+| Reads with VDDR at 1.539 V (own row `read_low_rail`) | all right  | all right       | ss_cold         | extracted   |
 
 The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
 figures.
 
-The decision margin is X when the word line rises minus the settled trip point, which is X after
-400 ns of auto-zero in the same run. The mc bench takes the worst of the first read after RDEN
-rises, a 1 after a 0 and a 1 after two 1s, and divides it by the step of a read after the long
-auto-zero. At ss_cold it was 121% at 1.62 V (step 131.5 mV) and 132% at 1.539 V (step 125.1 mV),
-and 107% at worst over the 40 mismatch samples at 1.62 V. The access bench measured a step of
-140 mV at ss_cold on the extracted column.
+The access bench reads bit 0 through the worst history: a 1 and a 1, two cycles with RDEN low, a
+0 after a 1 as the first read after RDEN, six more 0s, then a 1 after seven 0s, a 1 after a 1, a 0
+after a 1 and a 1 after a 0. Its access time is the worst of every read in which Q0 changes; Q0
+keeps its value in the others. The slowest was the first read after RDEN, a 0 after a 1
+(2.258 ns), and the 1 after seven 0s took 2.182 ns. Q moves once per read: a bit that kept its
+value moved at most 0.08% of VDD toward the other rail, at any corner.
+
+The mc bench reads a first 0 after RDEN, 0s up to a 0 after six 0s, a 1 after seven 0s, a 1 after
+a 1, a 0 after a 1, a 1 after a 0 and a 1 after two 1s, then once more after 400 ns of auto-zero,
+whose X is the settled trip point. The residual is X minus that trip at every AZ fall, and the
+decision margin is X 0.2 ns after KICK reaches 90% minus the trip, worst of the 1-reads, both as a
+share of the step. At ss_cold the residual was 4.09% at 1.62 V and 7.07% at 1.539 V, and the
+decision margin 92.9% and 88.1%. Over the 40 mismatch samples at 1.62 V the decision margin was at
+least 92.6% at ss_cold and 82.5% at ff_hot.
 
 ## Model
 
@@ -81,10 +101,11 @@ edge of the slice, above XML. `signoff run signoff/column.toml` judges the colum
 and the kit's KLayout deck are clean, netgen LVS matches its 52 devices and 27 ports, `column_read`
 is met at the five corners on the extraction, and the planted wrong-bit fault is caught by LVS.
 
-The figures below come from the extracted layout, in the run `column` of that command, which ended
-SIGNOFF PASS (`build/signoff/column/report.json`). The wiring figures sum the capacitors that Magic
-extracted on each net in the run's netlist (`build/signoff/column/netlists/agorom_col0.spice`), and
-the step is the one that the column bench printed at ss_cold. The budgets are those of the plan.
+The figures below come from the extracted layout, in the run `column` of that command made by
+`.ci/run` on the clean clone of revision a0791ac, which ended SIGNOFF PASS
+(`build/signoff/column/report.json`). The wiring figures sum the capacitors that Magic extracted on
+each net in the run's netlist (`build/signoff/column/netlists/agorom_col0.spice`), and the step is
+the one that the column bench printed at ss_cold. The budgets are those of the plan.
 
 | Figure                         | Budget           | Drawn        |
 |--------------------------------|------------------|--------------|
@@ -92,9 +113,9 @@ the step is the one that the column bench printed at ss_cold. The budgets are th
 | Height                         | at most 45 um    | 38.40 um     |
 | Area                           |                  | 307.16 um2   |
 | Capacitors inside the edges    | at least 0.67 um | 1.00 um      |
-| Wiring on X                    | at most 15 fF    | 14.09 fF     |
+| Wiring on X                    | at most 15 fF    | 14.08 fF     |
 | Wiring on BL                   | at most 15 fF    | 14.52 fF     |
-| Step at ss_cold                | at least 100 mV  | 144.9 mV     |
+| Step at ss_cold                | at least 100 mV  | 145.0 mV     |
 
 Magic counts the metal4 over each MIM a second time. That adds about 0.67 fF to each 2 x 2 um unit
 and 3.74 fF between X and BL over Cc, and the wiring figures above carry it. The 3.74 fF term is in
@@ -119,15 +140,18 @@ The project needs these tools on the PATH, with the SKY130 kit under `PDK_ROOT` 
 Scripts are in Tcl, except `scripts/layout_png.py`, because KLayout is scripted only in Python or
 Ruby. It runs under `$PYTHON_EXE`, which has the klayout module.
 
-`signoff run signoff/agorom.toml` runs every bench at the corners of the locked limits and holds each
-figure to the specification. `signoff run signoff/column.toml` judges the drawn column alone. Both
-plant the faults under `tests/faults/` in a copy of the project and require each to be caught: the
-decoder's rows 5 and 6 swapped (caught by the read-1 hold), the power header drawn at the minimum
-channel length (caught by the power-down current, and the model's power-down current moves with
-it), the sequencer's read flop left out of its reset (caught by the reset test) and the column drawn
-from the wrong bit of the code (caught by LVS). Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row
-and part that is not met or not built yet, with its reason.
+`signoff run signoff/agorom.toml` runs every bench at the corners of the locked limits and holds
+each figure to the specification. `signoff run signoff/column.toml` judges the drawn column alone.
+Both plant the faults under `tests/faults/` in a copy of the project and require each to be caught:
+the decoder's rows 5 and 6 swapped (caught by the read-1 hold), the power header drawn at the
+minimum channel length (caught by the power-down current, and the model's power-down current moves
+with it), the sequencer's read flop left out of its reset (caught by the reset test), the latch
+opened at CLK's rise instead of at the replica's strobe (caught by the wrong bits at tt), the
+replica's extra bitline load drawn at Cc's size (caught by `access_fast`), the sense footers driven
+by the read phase, so the auto-zero loop draws no current (caught by `residual_history`), and the
+column drawn from the wrong bit of the code (caught by LVS). Its last line is the verdict. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, which lists every row and part that is not met or not built yet, with its reason.
 
 ## Commands
 
@@ -155,6 +179,7 @@ Other targets are listed below.
 | `make check`       | the sequencer's quick check, the own tests and `signoff run` on both configurations |
 | `make signoff`     | `signoff run` on `signoff/column.toml` and `signoff/agorom.toml`         |
 | `make plots`       | the datasheet plots `doc/wake_tt.png`, `doc/read_ss_cold.png` and `doc/inrush.png` from runs of `benches/plots/`, outside CI (installs Debian's gnuplot-nox when gnuplot is missing) |
+| `make crossings`   | `signoff run benches/crossings.toml`: the benches at the six crossings of the specification's ranges that the sign-off corners leave out, outside CI; written up in `doc/crossings.md` |
 | `make model-params` | the model bench at the five corners, and the parameter files `rtl/params/` from them, outside CI |
 | `make power-code`  | the wake bench at `POWER_CORNER` (default tt) for the test code and for every cell programmed, in a copy under `build/power-code/`, with both read powers, outside CI |
 

@@ -5,14 +5,15 @@ transceiver at every wake-up to restore its trim codes. Every bit has its own si
 coupled through a MIM capacitor to an inverter that is auto-zeroed at its own trip point while CLK
 is low. When CLK rises, a kick capacitor lifts the inverter's input by a set step above trip, so an
 unprogrammed cell reads 1 with a known margin and a long-channel keeper then holds it, while a
-programmed cell pulls the bitline down past the step and reads 0. Nothing is trimmed, and the first
-read after power-down is as good as any other. A sequencer wakes the macro from power-down, reads
-rows 0 to 15 once and raises READY.
+programmed cell pulls the bitline down past the step and reads 0. A replica column, whose bitline is
+heavier than any column's, opens the output latches once it has read its own 0, so Q moves once per
+read. Nothing is trimmed, and the first read after power-down is as good as any other. A sequencer
+wakes the macro from power-down, reads rows 0 to 15 once and raises READY.
 
 Every figure below names the run that made it and says whether column 0 was the extracted layout,
 whether the rest was simulated from its schematic, or whether the figure comes from the model.
 "Sign-off run" means the run of `signoff run signoff/agorom.toml` in `make check`, made by `.ci/run`
-on a clean clone of revision 730afe1 (834 s on 8 cores), whose figures are kept in
+on a clean clone of revision a0791ac (1258 s on 8 cores), whose figures are kept in
 `build/signoff/agorom/report.json` and `build/signoff/agorom/spec/`.
 
 ## 1 Design
@@ -26,9 +27,11 @@ the output clamps run from VDD.
   CLK ─┬─► clock gate (PD, VDD) ─► agorom_seq (VDD) ──SLEEP──► agorom_header ──► VDDR
        │                          ▲ PG     │ RDEN, A[3:0] ──► A[3:0]               │
        │                          └─ agorom_pgood (VDD, senses VDDR)              ▼
-       ├──────────────────────────────────► agorom_timing ──► AZ AZB KICK PRE WLEN LE LEB FOOT
-       │                           A[3:0] ► agorom_decoder ──► WL[15:0]
+       ├──────────────────────────────────► agorom_timing ──► AZ AZB KICK PRE WLEN FOOT HOLD LE LEB
+       │                                      ▲ RD     ▲ RWL
+       │                           A[3:0] ► agorom_decoder ──► WL[15:0], RWL
        │            16 x agorom_colN (16 cells on BL, agorom_sense, agorom_latch)
+       │            agorom_replica at the far end of the word lines ──► RD
        │                                          │ QL[15:0] (VDDR)
        │                   16 x agorom_iso (VDD, 0 while SLEEP) ──► Q[15:0]
 ```
@@ -40,10 +43,11 @@ SystemVerilog placed and routed by the kit's stock flow.
 |----------------|---------------------------------------------------------------------------------|
 | agorom_cell_p  | programmed cell, nfet_01v8 0.42/0.15 um with its drain contact, reads 0         |
 | agorom_cell_u  | unprogrammed cell, the same device without the contact, reads 1                 |
-| agorom_sense   | pre-charge NMOS, Cc 76 fF, Ck one unit, Cg eight units, inverter, footer, auto-zero gate, keeper, NOR |
-| agorom_latch   | latch, transparent while LE is high                                             |
-| agorom_timing  | CLK buffer and phase generator, interlocked by logic                            |
-| agorom_decoder | two 2-to-4 predecoders, NAND3 with WLEN and inverter word-line drivers          |
+| agorom_sense   | pre-charge NMOS, Cc 76 fF, Ck one unit, Cg eight units; sense stage: NMOS against a long PMOS load (L 0.65 um), footer, auto-zero gate; long-channel keeper; data stage: NMOS against a PMOS load of L 1.95 um, whose threshold sits near trip; load switches on HOLD |
+| agorom_latch   | input inverter, latch transparent while LE is high, output driver from the latch node |
+| agorom_replica | a column of sixteen programmed cells, one read on every cycle and fifteen held off, three MIM units of extra bitline load and a sense; its data stage gives the strobe RD |
+| agorom_timing  | CLK buffer and phase generator, interlocked by logic: the word line after AZ and PRE, KICK set by WLEN, PRE held until RWL falls, LE from RD until CLK falls, HOLD after LE |
+| agorom_decoder | two 2-to-4 predecoders, NAND3 with WLEN and inverter word-line drivers, and the replica's row RWL, selected on every read |
 | agorom_header  | 600 um PMOS header and its driver, VDDR clamp, 12 pF decap                      |
 | agorom_pgood   | skewed inverter on VDD that senses VDDR                                         |
 | agorom_iso     | always-on NOR clamp and output driver                                           |
@@ -82,39 +86,78 @@ time resets the sequencer and puts the core to sleep, and QV and READY fall with
 gate, ahead of the clamp on Q. A wake cut by PD restarts from row 0 at the next PD fall.
 
 The plot below shows a wake at tt from the wake bench's deck with more signals saved
-(`benches/plots/wake.sp`, `make plots`, column 0 extracted, the rest from the schematic).
+(`benches/plots/wake.sp`, `make plots` at revision 1d4a42f, column 0 extracted, the rest from the
+schematic). Q0 moves only where bit 0 of the code changes from one row to the next, once in each
+such read; READY rose 380.1 ns after PD fell.
 
 ![Wake at tt](wake_tt.png)
 
 ### 3.2 Read cycle
 
-While CLK is low, AZ shorts each sense inverter's input X to its output, so X settles at the
-inverter's trip point, and PRE pre-charges the bitline. When CLK rises, AZ falls, KICK lifts X by
-the step, PRE falls and WLEN raises one word line. An unprogrammed cell leaves the bitline alone and
-the keeper regenerates the 1. A programmed cell pulls the bitline and X down past trip and the
-column reads 0. Every read first shows a provisional 1 on D, which the open latch passes to Q, so Q
-can pulse high early in a 0-read. When CLK falls, the latch closes and the next auto-zero starts.
+While CLK is low, AZ shorts each sense stage's input X to its output Y, so X settles at the stage's
+trip point, and PRE pre-charges the bitline. When CLK rises, AZ falls, PRE falls, and once both are
+low WLEN raises one word line, and the replica's word line RWL with it. KICK follows WLEN, so in a
+0-read the cell has begun to pull the bitline when the step lands. An unprogrammed cell leaves the
+bitline alone, X stays a step above trip and the keeper regenerates the 1. A programmed cell pulls
+the bitline and X below trip, Y rises and the data stage, whose threshold sits near trip, pulls D
+low. D rests high, so it falls once, only in a 0-read.
 
-The plot below shows reads of bit 0 at ss_cold, 1 and 1 then 0 and 0, from a copy of the access
-bench (`benches/plots/access.sp`, `make plots`, column 0 extracted). The provisional 1 on Q0 in the
-0 after a 0 reached 1.75 V (`q0_pulse_v`) before the access time.
+The latches stay closed until the replica column has read its own programmed cell on a bitline
+heavier than any column's. Its data stage falls (RD), which opens every latch (LE), and Q takes
+its new value once. LE falls with CLK, the latch holds the word through the low half, and the next
+auto-zero starts. PRE stays off until RWL has fallen, so no cell fights the pre-charge.
+
+```
+CLK   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  rises at 0
+AZ    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________________/‾‾‾  0.36 ns
+WLEN  ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  0.68 ns
+WL0   ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  0.82 ns (access bench)
+KICK  _____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  1.05 ns
+D     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾  1.44 ns, column 0 reading 0
+RD    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________/‾‾‾  1.59 ns, replica
+LE    _____________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾\___  1.84 ns
+Q0    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________  2.26 ns within 10% of VSS
+              |-------------------| 1 ns                        CLK falls at 10 ns (not to scale)
+```
+
+The times in the diagram are the first read after RDEN, a 0 after a 1, at ss_cold, at the 50%
+points (Q within 10% of VSS), from the plot run below. In that run the word line WL0 is not saved;
+the access bench measured it 0.816 ns after CLK in the same read (`t_clk_wl_ns`). LE opened
+0.40 ns after column 0's D fell, which is the strobe's margin for the sense's mismatch, and Q was
+within 10% 0.42 ns after LE rose.
+
+The plot below shows reads of bit 0 at ss_cold, from a copy of the access bench
+(`benches/plots/access.sp`, `make plots` at revision 1d4a42f, column 0 extracted, the rest from the
+schematic): 1 and 1, two cycles with RDEN low, then a 0 after a 1 as the first read after RDEN, six
+more 0s, 1 after seven 0s, 1 after a 1, 0 after a 1 and 1 after a 0. Q0 moves once in each read that
+changes it and stays put in the others: its highest level over the six 0s after the first was 0.05
+mV (`q0_run_max_v`). Where Q0 falls, it first rises up to 0.13 V above VDD for about 0.1 ns, coupled
+from its driver's input through the driver's gate capacitance. The two cycles with RDEN low and
+READY low leave the sense off with its auto-zero gate closed, so X rises to VDDR and lifts the
+bitline that the 1-read left at VDDR to 1.80 V. The macro never reaches that state, since its only
+idle after reads follows READY, with the gate open; the access bench leaves the gap out of its
+bitline figure.
 
 ![Read cycle at ss_cold](read_ss_cold.png)
 
 The timing below is given at the corners named. The access time counts from CLK rising through
-half of VDD to Q within 10% of its final value, worst of the four transitions of bit 0.
+half of VDD to Q within 10% of its final value, worst of every read of bit 0 in the access bench's
+history in which Q0 changes (section 4).
 
 | Parameter                                         | Value     | Corner  | Source                                    |
 |---------------------------------------------------|-----------|---------|-------------------------------------------|
-| Access time, CLK rise to Q valid                  | 3.40 ns   | ss_cold | access bench, sign-off run, extracted     |
-| Access time at the typical corner                 | 1.44 ns   | tt      | model bench's access run, extracted       |
-| Earliest Q change after CLK rise (Q hold)         | 1.07 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
-| Wake-up, PD fall to the first word on Q settled   | 72.8 ns   | ss_cold | wake bench, sign-off run, extracted       |
+| Access time, CLK rise to Q valid, worst history   | 2.258 ns  | ss_cold | access bench, sign-off run, extracted     |
+| Access time, 1 after seven 0s                     | 2.182 ns  | ss_cold | access bench, sign-off run, extracted     |
+| Access time at the typical corner                 | 1.376 ns  | tt      | model bench's access run, extracted       |
+| Access time at the fast corner                    | 0.987 ns  | ff_hot  | model bench's access run, extracted       |
+| Earliest Q change after CLK rise (Q hold)         | 1.04 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
+| Wake-up, PD fall to the first word on Q settled   | 71.5 ns   | ss_cold | wake bench, sign-off run, extracted       |
 | CLK falls between PD fall and RDEN, worst phase   | 3         | every   | wake bench, `edges_to_rden`, sign-off run |
 | PD pulse width                                    | at least one CLK period | |                              |
 
 (1) The sum of the strobe, latch and clamp delays of a rising Q (`t_clk_le`, `t_latch_up` and
-`t_iso_up` in `rtl/params/agorom_ff_hot.params`, from the model bench at ff_hot), to Q's midpoint.
+`t_iso_up` in `rtl/params/agorom_ff_hot.params`, from the model bench at ff_hot at revision
+1d4a42f), to Q's midpoint. Q does not move before the strobe.
 
 The wake bench lets PD fall 0.5 ns after a CLK fall, the worst phase, and RDEN rises at the fourth
 fall. A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
@@ -130,27 +173,34 @@ and fs_hot (1.98 V, 85 C).
 | Parameter                                      | Limit           | Figure        | Corner          | Source                         | Run           |
 |------------------------------------------------|-----------------|---------------|-----------------|--------------------------------|---------------|
 | Wrong bits, wake and read of the test code     | 0               | 0             | every corner    | extracted column 0, schematic  | sign-off, wake |
-| Wake-up, PD fall to first correct word         | at most 150 ns  | 72.8 ns       | ss_cold         | extracted column 0, schematic  | sign-off, wake |
-| Access time, CLK rise to Q within 10%          | at most 7 ns    | 3.40 ns       | ss_cold         | extracted column 0, schematic  | sign-off, access |
-| Access time, stretch                           | at most 4 ns    | 3.40 ns       | ss_cold         | extracted column 0, schematic  | sign-off, access |
-| Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130 mV | ff_hot          | extracted column 0             | sign-off, hold |
+| Wake-up, PD fall to first correct word         | at most 150 ns  | 71.5 ns       | ss_cold         | extracted column 0, schematic  | sign-off, wake |
+| Access time, CLK rise to Q within 10%          | at most 7 ns    | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Access time, stretch                           | at most 4 ns    | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130.9 mV | ff_hot        | extracted column 0             | sign-off, hold |
 | Mismatch, reads of 0 and 1 right               | 40 of 40        | 40 of 40      | ss_cold, ff_hot | extracted column 0             | sign-off, mc   |
 | Power-down current, PD high                    | at most 2 uA    | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
 | Power-down current, stretch                    | at most 0.5 uA  | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
-| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.310 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
-| Auto-zero loop phase margin                    | at least 45 deg | 90.6 deg      | fs_hot          | extracted column 0             | sign-off, azloop |
-| Model access time against the column           | within 15%      | 0.24%         | tt              | model against extracted column | sign-off, model |
-| Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | extracted column 0             | sign-off, mc   |
-| Decision margin over the step (own row)        | at least 75%    | 121%          | ss_cold         | extracted column 0             | sign-off, mc   |
+| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.440 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
+| Auto-zero loop phase margin                    | at least 45 deg | 86.2 deg      | ss_cold         | extracted column 0             | sign-off, azloop |
+| Model access time against the column           | within 15%      | 13.42%        | tt              | model against extracted column | sign-off, model |
 | Sequencer bench around the model, failed checks | 0              | 0             | no corner       | model                          | sign-off, seqbench |
 | Sequencer reset test, unknown outputs          | 0               | 0             | no corner       | RTL and mapped netlist         | sign-off, seqreset |
 | Sequencer worst slack, slow Liberty, 5% derate | at least 0 ns   | 0.525 ns      | ss_n40C_1v60    | routed sequencer               | sign-off, seqflow |
 | Sequencer worst slack, fast Liberty, 5% derate | at least 0 ns   | 0.123 ns      | ff_n40C_1v95    | routed sequencer               | sign-off, seqflow |
 | Sequencer routing violations                   | 0               | 0             | no corner       | routed sequencer               | sign-off, seqflow |
+| Access time, worst history (own row)           | at most 2.5 ns  | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Q toward the wrong rail, bit kept (own row)    | at most 10% of VDD | 0.08%      | ff_hot (all five) | extracted column 0, schematic | sign-off, access |
+| Read power, read path's budget (own row)       | at most 0.45 mW | 0.440 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
+| Residual on X at AZ fall over the step (own row) | at most 25%   | 7.07%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
+| Decision margin over the step (own row)        | at least 75%    | 88.1%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
+| Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | extracted column 0             | sign-off, mc   |
 
 The specification holds the figures of column 0 to its extracted layout. The other fifteen columns,
-the timing block, the decoder, the header, the detector, the clamps and the sequencer are
-simulated from their netlists with estimated wire loads, the sequencer from its routed netlist.
+the replica column, the timing block, the decoder, the header, the detector, the clamps and the
+sequencer are simulated from their netlists with estimated wire loads, the sequencer from its routed
+netlist. The replica's bitline and X wires are estimates of a drawn column's (15 fF each), so the
+strobe and the access time will move when the replica is drawn. The access and mc benches read the
+histories of section 3.2 and section 6.
 
 ## 5 Supply
 
@@ -173,17 +223,21 @@ are given below. They must not be added.
 Every programmed cell that is read discharges its bitline, so the read power depends on the code.
 The wake bench gave the figures below, from `make power-code` at tt and at ff_hot
 (`POWER_CORNER=ff_hot`), which rebuilds the array and the drawn column for each code in a copy of
-the project.
+the project, with the circuits of revision baf7ef6.
 
 | Code                              | Read power at 50 MHz, tt | Read power at 50 MHz, ff_hot | Source                          |
 |-----------------------------------|--------------------------|------------------------------|---------------------------------|
-| Test code (`rom/code.hex`)        | 0.310 mW                 | 0.625 mW                     | wake bench, extracted column 0  |
-| Every cell programmed (all 0000)  | 0.377 mW                 | 0.675 mW                     | wake bench, extracted column 0  |
+| Test code (`rom/code.hex`)        | 0.440 mW                 | 0.681 mW                     | wake bench, extracted column 0  |
+| Every cell programmed (all 0000)  | 0.472 mW                 | 0.720 mW                     | wake bench, extracted column 0  |
 
-Both codes are within the specification's 0.9 mW at both corners, though it binds the read power
-at tt only; ff_hot draws the most of the five corners. For the test code the sign-off run's
-wake bench gave 0.190 mW at ss_cold, 0.187 mW at sf_cold and 0.541 mW at fs_hot; section 7.3 sets
-the model's figures beside these.
+Both codes are within the specification's 0.9 mW at both corners, though it binds the read power at
+tt only; ff_hot draws the most of the five corners. The own row `read_power_budget` (0.45 mW, the
+read path's budget) holds the test code at tt; every cell programmed draws 0.472 mW there, over that
+budget and within the specification's limit. At ff_hot, `make power-code` ended with exit status 1
+after printing its table, because `signoff sim` judges the own row at the corner that it runs, and
+the row is bound at tt only (doc/failures.md, note 31). For the test code the sign-off run's wake
+bench gave 0.283 mW at ss_cold, 0.265 mW at sf_cold and 0.674 mW at fs_hot; section 7.3 sets the
+model's figures beside these.
 
 ### 5.3 Wake inrush
 
@@ -193,11 +247,11 @@ without a droop that other circuits on VDD would see.
 
 | Corner   | Peak VDD current | Source                                                      |
 |----------|------------------|-------------------------------------------------------------|
-| tt       | 23.1 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| tt       | 23.2 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
 | ss_cold  | 14.4 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
 | ff_hot   | 30.0 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
-| sf_cold  | 14.4 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
-| fs_hot   | 27.9 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| sf_cold  | 14.7 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
+| fs_hot   | 28.0 mA          | wake bench, `inrush_ma`, sign-off run, extracted column 0   |
 
 The peak is sampled at the wake bench's 200 ps step bound and may be a few percent higher. The
 plot below shows the VDD current and VDDR during the wake at ss_cold and ff_hot (`make plots`).
@@ -206,18 +260,22 @@ plot below shows the VDD current and VDDR during the wake at ss_cold and ff_hot 
 
 ## 6 Mismatch margins
 
-The mc bench reads column 0, driven by the timing block and the decoder, through a first read, a 0
-after a 1, a 1 after a 0, a 0 after a 0 and a 1 after two 1s, then again after 400 ns of auto-zero.
-The margins below are the worst over 40 fixed-seed mismatch samples of the extracted column in the
-sign-off run.
+The mc bench reads column 0, driven by the timing block, the decoder and the replica, through the
+worst history: RDEN rises in the low half before the first read, as after a wake, so the first
+auto-zero starts from X and Y at VDDR. Bit 0 then reads a 0 first, 0s up to a 0 after six 0s, a 1
+after seven 0s, a 1 after a 1, a 0 after a 1, a 1 after a 0 and a 1 after two 1s, and once more
+after 400 ns of auto-zero, whose X sets the settled trip point. The margins below are the worst over
+40 fixed-seed mismatch samples of the extracted column in the sign-off run.
 
 | Figure                                                    | ss_cold   | ff_hot    |
 |-----------------------------------------------------------|-----------|-----------|
 | Reads right                                               | 40 of 40  | 40 of 40  |
-| Decision margin over the step, worst sample               | 107%      | 103%      |
+| Decision margin over the step, worst sample               | 92.6%     | 82.5%     |
+| Residual on X at AZ fall over the step, worst sample      | 4.19%     | 15.2%     |
 
-The decision margin is X when the word line rises minus the settled trip point, as a share of the
-step.
+The decision margin is X 0.2 ns after KICK reaches 90% of its swing minus the settled trip point,
+worst of the 1-reads, as a share of the step. The residual is X minus the settled trip at every
+AZ fall of the history, worst as a share of the step.
 
 ## 7 Real-number model
 
@@ -263,17 +321,18 @@ other blocks as schematics, and the committed parameter files are those runs' fi
 
 | Corner  | Access, extracted column | Access, model | Error  | Wake-up, model |
 |---------|--------------------------|---------------|--------|----------------|
-| tt      | 1.437 ns                 | 1.612 ns      | 12.2%  | 71.1 ns        |
-| ss_cold | 2.393 ns                 | 2.705 ns      | 13.0%  | 72.2 ns        |
-| ff_hot  | 1.018 ns                 | 1.133 ns      | 11.3%  | 70.6 ns        |
-| sf_cold | 1.892 ns                 | 2.115 ns      | 11.8%  | 71.6 ns        |
-| fs_hot  | 1.353 ns                 | 1.490 ns      | 10.1%  | 70.9 ns        |
+| tt      | 1.376 ns                 | 1.561 ns      | 13.4%  | 71.0 ns        |
+| ss_cold | 2.258 ns                 | 2.594 ns      | 14.9%  | 72.0 ns        |
+| ff_hot  | 0.987 ns                 | 1.103 ns      | 11.8%  | 70.6 ns        |
+| sf_cold | 1.874 ns                 | 2.062 ns      | 10.0%  | 71.5 ns        |
+| fs_hot  | 1.301 ns                 | 1.449 ns      | 11.4%  | 70.9 ns        |
 
-The model is slower than the column at every corner. In the model, Q falls 0.27 ns after the strobe
-at tt, so the column's Q, within 10% of VSS at 1.437 ns, points to a strobe near 1.13 ns in the
-core, against the 1.30 ns of the timing bench, whose phase lines carry estimated loads. The access
-runs do not save LE, so that is inferred, not measured. The wake bench was not run for these
-parameters, so the model's wake-up is given alone.
+The model is slower than the column at every corner. Its Q moves at the strobe time `t_clk_le`
+of the timing bench plus the latch and clamp delays, and the timing bench's phase lines carry
+estimated loads: at ss_cold it puts the strobe at 2.10 ns, against 1.84 ns for LE in the core in
+the plot run of section 3.2. The wake bench was not run for these parameters, so the model's
+wake-up is given alone. These runs were made at revision 1d4a42f, and the committed parameter
+files are their files.
 
 The model's supply current is the sum of the block runs' currents, so it does not see the currents
 that flow between blocks. The wake and pdcur benches were not run for these parameters, so the
@@ -281,19 +340,20 @@ table below gives the model alone.
 
 | Corner  | Read power, model | Power-down current, model |
 |---------|-------------------|---------------------------|
-| tt      | 0.501 mW          | 0.0014 uA                 |
-| ss_cold | 0.318 mW          | 0.0189 uA                 |
-| ff_hot  | 0.781 mW          | 0.0098 uA                 |
-| sf_cold | 0.299 mW          | 0.0010 uA                 |
-| fs_hot  | 0.772 mW          | 0.0056 uA                 |
+| tt      | 0.462 mW          | 0.0014 uA                 |
+| ss_cold | 0.300 mW          | 0.0189 uA                 |
+| ff_hot  | 0.716 mW          | 0.0098 uA                 |
+| sf_cold | 0.284 mW          | 0.0010 uA                 |
+| fs_hot  | 0.700 mW          | 0.0056 uA                 |
 
 The pdcur bench runs at ff_hot only, where the specification binds the power-down current. The
 model's 0.0189 uA at ss_cold is almost all one cell: the hold buffer dlygate4sd3_1 that the stock
 flow put on the sequencer's reset drew 18.0 nA at ss_cold in a one-cell ngspice run, against 3.6 pA
 for a buf_1, whatever its input. At that corner the kit's model bin of one of its hvt PMOS fails
 BSIM's own parameter check (Dsub and Pclm negative), which the `ng_nomodcheck` setting of the
-sign-off's ngspice start-up file lets through, so the figure is an artefact of the model rather than a leak to expect
-on silicon.
+sign-off's ngspice start-up file lets through, so the figure is an artefact of the model rather than
+a leak to expect on silicon. The crossings found the same cell at its largest at crossing X1
+(doc/crossings.md, section 6).
 
 The specification binds the model at tt only.
 
@@ -327,21 +387,23 @@ and Q clamped low in power-down.
 
 Column 0 is drawn in Magic from the kit's device generators (`layout/agorom_col0.tcl`) as a slice
 that sixteen copies abut into the array. Magic DRC and the kit's KLayout deck are clean and netgen
-LVS matches (`signoff run signoff/column.toml`). In that command's run `column`, on the extracted
-layout, the slice is 8.00 um wide and 38.40 um high, an area of 307.16 um2, with 14.09 fF of wiring
-on X and 14.52 fF on the bitline, and the column bench measured a step of 144.9 mV at ss_cold.
+LVS matches (`signoff run signoff/column.toml`). In that command's run `column` in the sign-off
+run's `make check`, on the extracted layout, the slice is 8.00 um wide and 38.40 um high, an area of
+307.16 um2, with 14.08 fF of wiring on X and 14.52 fF on the bitline, and the column bench measured
+a step of 145.0 mV at ss_cold.
 
 ![Column 0](agorom_col0.png)
 
 ## 10 Integration notes
 
-- Q is valid from the access time after CLK rises until the next CLK rise. In a 0-read Q can pulse
-  high before the access time, because every read first shows a provisional 1. Sample Q at CLK's
-  fall, and do not drive a trim DAC straight from Q.
+- Q is valid from the access time after CLK rises until the next CLK rise. Q moves once per read,
+  at the replica's strobe, and a bit that keeps its value from one read to the next stays within
+  0.08% of VDD of its rail (access bench, every corner). Sample Q at CLK's fall all the same, since
+  the access time is the only bound on when Q moves.
 - Q is undefined while QV is low. Between the wake and the first read it shows whatever state the
-  latches powered up in, and it pulses when SLEEP falls: to 0.37 V (23% of VDD) at ss_cold and
-  0.34 V at ff_hot, above 10% of VDD for about 0.13 ns, in the plots' copy of the wake bench
-  (`make plots`, column 0 extracted, the rest from the schematic).
+  latches powered up in, and it pulses when SLEEP falls: to 0.35 V (21% of VDD) at ss_cold and
+  0.33 V (17%) at ff_hot, above 10% of VDD for about 0.13 ns, in the plots' copy of the wake bench
+  (`make plots` at revision 1d4a42f, column 0 extracted, the rest from the schematic).
 - A, QV and READY change just after CLK falls, so the host's sampling flops see them at the next
   fall.
 - The wake draws the inrush of section 5.3 from VDD.
