@@ -55,11 +55,11 @@ XMKA KA AZ  K    VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum switch
 
 * data stage
-* A half-size copy of the sense inverter, so its threshold sits near the
-* auto-zeroed trip at every corner (DC, 9 mV below at ff to 16 mV above at
-* ss, with both switches on). Its footer is off during
-* auto-zero, so D rests high without current and falls once, in a 0-read,
-* as soon as Y rises past trip.
+* An NMOS against a long PMOS load like the sense's, at half its current, so
+* its threshold sits near the auto-zeroed trip at every corner (DC, 9 mV
+* below at ff to 16 mV above at ss, with both switches on). Its footer is
+* off during auto-zero, so D rests high without current and falls once, in
+* a 0-read, as soon as Y rises past trip.
 XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, as XMLS
 XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load, less its switch's drop
 XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS
