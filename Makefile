@@ -12,9 +12,10 @@ YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 
 GENERATED = spice/agorom_col0.spice spice/agorom_array.spice
+POWER_ARRAY = build/power/agorom_array.spice
 SEQUENCER = build/spice/agorom_seq.spice
 
-.PHONY: all array array-check seq layout layout-png read seq-quick crossings model-params check signoff clean \
+.PHONY: all array array-check power-array seq layout layout-png read seq-quick crossings model-params check signoff clean \
         plots plot-tools power-code seqreset leakage
 
 WAKE_TT   = build/signoff/agorom.sim.wake/spec/wake/tt
@@ -26,6 +27,13 @@ array: $(GENERATED)
 
 $(GENERATED) &: rom/code.hex scripts/gen_array.tcl scripts/rom.tcl
 	$(TCLSH) scripts/gen_array.tcl
+
+# every cell programmed, all sixteen columns schematic, for the power bench
+power-array: $(POWER_ARRAY)
+
+$(POWER_ARRAY): rom/all_programmed.hex scripts/gen_array.tcl scripts/rom.tcl
+	mkdir -p build/power
+	$(TCLSH) scripts/gen_array.tcl rom/all_programmed.hex build/power -every-column
 
 # the committed columns equal a fresh run of their generator
 array-check:
@@ -92,14 +100,22 @@ crossings: array seq layout
 
 # ---- model parameters, outside CI ------------------------------------------
 # The model bench writes the parameter file of each corner from its block
-# runs, and the committed copies in rtl/params/ are taken from here.
+# runs, and the committed copies in rtl/params/ are taken from here. signoff
+# sim judges the model's access row at every corner that it runs, though the
+# sign-off binds it at tt only, so each corner's file is copied whenever the
+# bench wrote it, and any run that did not pass still fails the target.
 MODEL_CORNERS = tt ss_cold ff_hot sf_cold fs_hot
 
 model-params: array seq layout
+	status=0; \
 	for corner in $(MODEL_CORNERS); do \
-	    $(SIGNOFF) sim signoff/agorom.toml model --corner $$corner --out build/model/$$corner || exit 1; \
-	    cp build/model/$$corner/spec/model/$$corner/agorom.params rtl/params/agorom_$$corner.params || exit 1; \
-	done
+	    $(SIGNOFF) sim signoff/agorom.toml model --corner $$corner --out build/model/$$corner \
+	        || { echo "model-params: signoff sim did not pass at $$corner" >&2; status=1; }; \
+	    params=build/model/$$corner/spec/model/$$corner/agorom.params; \
+	    if [ -s $$params ]; then cp $$params rtl/params/agorom_$$corner.params || status=1; \
+	    else echo "model-params: no parameter file at $$corner" >&2; status=1; fi; \
+	done; \
+	exit $$status
 
 # ---- sequencer reset test and Liberty leakage ------------------------------
 # Left empty, the reset test maps the RTL again in its own run folder.
@@ -121,7 +137,7 @@ check: array-check seq seq-quick layout
 
 # Both configurations run even when the first fails, and either failing
 # fails the target.
-signoff: array seq layout
+signoff: array power-array seq layout
 	status=0; \
 	$(SIGNOFF) run signoff/column.toml || status=1; \
 	$(SIGNOFF) run signoff/agorom.toml || status=1; \
@@ -156,4 +172,4 @@ plot-tools:
 POWER_CORNER ?= tt
 
 power-code: array seq layout
-	$(TCLSH) scripts/power_code.tcl tests/cases/code/all_programmed.hex -corner $(POWER_CORNER)
+	$(TCLSH) scripts/power_code.tcl rom/all_programmed.hex -corner $(POWER_CORNER)

@@ -14,7 +14,7 @@ array set size {
     XCC         {c    6     6}
     XCK         {c    2     2}
     XCG         {c    2     2}
-    XMLS        {p    0.42  0.15}
+    XMLS        {p    0.42  0.5}
     XML         {p    0.42  0.65}
     XMN         {n    2.0   0.15}
     XMF         {n    2.0   0.15}
@@ -23,7 +23,7 @@ array set size {
     XMKL        {p    0.42  4.0}
     XMKA        {p    0.42  0.15}
     XMKS        {p    0.42  0.15}
-    XDLS        {p    0.42  0.15}
+    XDLS        {p    0.42  0.8}
     XDL         {p    0.42  1.95}
     XDN         {n    1.0   0.15}
     XDF         {n    1.0   0.15}
@@ -205,7 +205,10 @@ set ml_y                [expr {$track_y(HOLD) + 0.65 + [half XML] + 0.32}]
 
 # XDN's gate contact sits under XTP, which clears it by the 0.235 um that a
 # poly contact needs from P diffusion (more than the well spacing asks).
-set tp_y                [expr {$track_y(AZB) + 0.085 + 0.235 + [ends XTP]}]
+# The load switches stand on end in the right-hand column, below the FOOT
+# track, so the sense core rises by their length beyond the minimum.
+set switch_lift         [expr {[lindex $size(XMLS) 2] + [lindex $size(XDLS) 2] - 0.3}]
+set tp_y                [expr {$track_y(AZB) + 0.085 + 0.235 + [ends XTP] + $switch_lift}]
 set tn_y                [expr {$tp_y + [ends XTP] + 0.18 + 0.34 + [ends XTN]}]
 set mn_y                [expr {$tn_y + [ends XTN] + 0.27 + [ends XMN]}]
 set mf_y                [expr {$mn_y + [ends XMN] + 0.27 + [ends XMF]}]
@@ -423,7 +426,7 @@ li_m1 $dx $dy
 # centre, so the switches stand 0.505 um in from the edge to keep the 8 um pitch.
 set sw_x    [expr {$slice_width - 0.505 - [half XMLS]}]
 set hold_y  [expr {$ml_y + [half XML] + 0.29}]
-set mls_y   [expr {$hold_y + 0.6}]
+set mls_y   [expr {$hold_y + 0.235 + [ends XMLS]}]
 set dls_y   [expr {$mls_y + [ends XMLS] + 0.27 + [ends XDLS]}]
 dev XMLS $sw_x $mls_y {mirror 90} {botc 0}
 dev XDLS $sw_x $dls_y 90 {botc 0}

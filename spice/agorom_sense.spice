@@ -22,19 +22,21 @@ XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * sense inverter, footer and load
 * The inverter is an NMOS against a long PMOS load whose gate sits on VSS.
-* The load's current moves about 4 times over the corners, where a CMOS
+* The load's current moves about 3.6 times over the corners, where a CMOS
 * inverter at its trip point moves 270 times, so the auto-zero loop still
 * settles in one low half at ss_cold with VDDR at 95%. Every disturbance
 * that a read leaves on X lifts it (the keeper and the pre-charge only
 * source), and the NMOS pulls X back from above with its full current.
-* HOLD opens a short switch above each load once the latch has opened, so a
+* HOLD opens a switch above each load once the latch has opened, so a
 * 1-read does not draw the load's current for the rest of the cycle. Y and
 * D then keep their levels on their own capacitance and the stage that pulls
-* them down. The switch is short so that little charge reaches Y or D when
-* it opens; a long load switched by its own gate lifted D 0.4 V above VDDR.
-XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a small part of the load's drop
-XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 5.4 uA at ss_cold, 12 uA at tt, within the read power
-XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.79 V at ss_cold, Y light for a fast 0
+* them down. The loads are as long as the slice holds, so each switch also
+* sets part of its load's current. The switches sit above the loads, so the
+* charge that they release when they open lands on LY and LD, not on Y or D;
+* a load switched by its own gate, 1.95 um long, lifted D 0.4 V above VDDR.
+XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ with XML, 4.6 uA at ss_cold, 9.1 uA at tt: read power of every cell programmed
+XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the longest that the slice holds
+XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.76 V at ss_cold, Y light for a fast 0
 XMF F  FOOT VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the load's current at a few mV
 
 * auto-zero gate
@@ -56,12 +58,12 @@ XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 
 * data stage
 * An NMOS against a long PMOS load like the sense's, at half its current, so
-* its threshold sits near the auto-zeroed trip at every corner (DC, 9 mV
-* below at ff to 16 mV above at ss, with both switches on). Its footer is
+* its threshold sits near the auto-zeroed trip at every corner (DC, 11 mV
+* below at ff_hot to 19 mV above at ss_cold, with both switches on). Its footer is
 * off during auto-zero, so D rests high without current and falls once, in
 * a 0-read, as soon as Y rises past trip.
-XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, as XMLS
-XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half the sense load, less its switch's drop
+XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.8  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ with XDL, half the sense load's current
+XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the longest that the slice holds
 XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS
 XDF G  AZB VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ the sense footer's current density
 

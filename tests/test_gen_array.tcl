@@ -53,3 +53,21 @@ foreach {name line} {short.hex 15 long.hex 17 nonhex.hex 4 wide.hex 7 missing.he
     test::record "$test::current: $name fails naming its line" [expr {$status != 0 && $named}] $err
     test::equal "$name keeps the old outputs" [expr {[contents] eq $good}] 1
 }
+
+# ---- every column as a schematic, for a code other than the drawn one -------
+set every [file join $test::scratch every]
+file delete -force $every
+file mkdir $every
+lassign [test::script scripts/gen_array.tcl [file join $test::root rom all_programmed.hex] $every -every-column] status out err
+test::equal "every-column runs" $status 0
+test::equal "every-column writes the array alone" [lsort [glob -nocomplain -tails -directory $every *]] agorom_array.spice
+set handle [open [file join $every agorom_array.spice]]
+set text [read $handle]
+close $handle
+test::equal "sixteen schematic columns" [regexp -all {\.subckt code_col\d+ } $text] 16
+test::equal "column 0 among them, all programmed" [column_cells [string map {code_col agorom_col} $text] 0] [lrepeat 16 agorom_cell_p]
+test::equal "drawn wires on every column" [list [regexp -all -line {^CBLW BL VSS 15f$} $text] [regexp -all -line {^CWX  X  VSS 15f$} $text]] {16 16}
+test::equal "array uses the schematic columns" [regexp -all -line {^XCOL\d+ .* code_col\d+$} $text] 16
+test::equal "no drawn column in it" [regexp -all {agorom_col0} $text] 0
+lassign [test::script scripts/gen_array.tcl [file join $test::root rom code.hex] $every extra -every-column] status out err
+test::record "$test::current: a stray argument fails" [expr {$status != 0}] $err

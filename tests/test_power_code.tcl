@@ -42,7 +42,7 @@ proc column_file {name kinds} {
     return $file
 }
 source [file join $test::root scripts rom.tcl]
-set zeros     [file join $test::root tests cases code all_programmed.hex]
+set zeros     [file join $test::root rom all_programmed.hex]
 set test_code [file join $test::root rom code.hex]
 set all_p     [column_file power_all_p [lrepeat 16 p]]
 set lone_u    [column_file power_lone_u [lreplace [lrepeat 16 p] 5 5 u]]
