@@ -39,4 +39,11 @@ CWX  X  VSS 15f
 * sense
 XS BL X Y RD AZ AZB KICK PRE FOOT HOLD VDDR VSS agorom_sense
 
+* RD reset
+* RD drives the strobe's first inverter, 3.5 um of gate against 1.5 um on a
+* column's D, and the data stage's long load alone took RD back up in 7.3 ns
+* of the 10 ns low half at sf_cold. This PMOS restores it during auto-zero,
+* while AZB holds the data stage's footer off, and is off before the read.
+XRST RD AZB VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, RD back up within 0.5 ns
+
 .ends agorom_replica
