@@ -153,9 +153,11 @@ circuit's waveforms.
      - Read power depends on the code, 0.361 mW with every cell programmed against 0.296 mW for
        the test code at tt.
      - minor
-     - The datasheet gives both.
-     - ``make power-code``, outside CI, runs the wake bench at tt for the test code and for an
-       all-programmed code. The datasheet's read power section records both.
+     - The datasheet gives both. The own row ``read_power_budget`` is judged on the code with
+       every cell programmed, which draws the most (finding 29).
+     - The power bench, in CI, reads the code with every cell programmed at tt. ``make
+       power-code``, outside CI, runs the wake bench for the test code and for any other code;
+       the datasheet's read power section records both.
    * - 18
      - A 1 after a 0 was decided on 57 mV against a 157 mV step at ss_cold, and on 7 mV with VDDR at
        95%, because X had not settled at trip when AZ fell.
@@ -184,7 +186,7 @@ circuit's waveforms.
 
 With the specification signed off, the plan for a read that does not depend on its history, a
 faster read in which Q moves once, every block drawn and the macro's views was reviewed once more,
-against the specification, the plan, the netlists and the extracted column. Findings 26 to 28
+against the specification, the plan, the netlists and the extracted column. Findings 26 to 29
 came from building that read, and are kept here because the plan changed with them.
 
 .. list-table::
@@ -219,7 +221,9 @@ came from building that read, and are kept here because the plan changed with th
      - Closed. Own row ``access_fast``, at most 2.5 ns at ss_cold on the extracted column:
        2.258 ns (access bench, ``signoff sim`` at revision 1d4a42f), and 2.301 ns at worst over
        the six crossings (``make crossings`` at the same revision, SIGNOFF PASS). The timing
-       bench prints every gap.
+       bench prints every gap. The longer load switches of finding 29 gave up the 2.3 ns aim for
+       the read power: 2.453 ns in the sign-off run of ``.ci/run`` on a clean clone of revision
+       ec92d97.
    * - 23
      - Seventeen slices and a 50 x 50 um sequencer die already exceed the 7,500 um2 area budget.
      - serious (budget)
@@ -258,7 +262,8 @@ came from building that read, and are kept here because the plan changed with th
      - The sense loads, switched off by their own gates once the latch opened, lifted D to 2.39 V
        at ff_hot in the read-1 hold.
      - minor
-     - Each load has a short switch on its supply side, and the long load's gate stays on VSS.
+     - Each load has a switch on its supply side, and the long load's gate stays on VSS. The
+       switches sit above the loads, so what they release when they open lands on LY and LD.
      - The hold bench's D, which must stay at least 90% of VDD, and a copy of it that prints D's
        maximum (1.986 V at ff_hot, schematic).
    * - 28
@@ -270,6 +275,23 @@ came from building that read, and are kept here because the plan changed with th
        X, so the gate conducts well; only the last millivolts settle slowly. The budget of
        finding 5 is replaced by the residual that it served.
      - Own row ``residual_history``. The azloop bench still prints ``gate_rc_ns``.
+   * - 29
+     - The read power was judged on the test code, and the fifteen schematic columns carried a
+       3 fF bitline where the drawn column carries 14.52 fF. With every cell programmed and the
+       drawn column's wires on every column the macro drew 0.486 mW at tt, over the plan's
+       0.45 mW (wake bench, schematic).
+     - minor
+     - The load switches are 0.5 um and 0.8 um long, which takes the loads to 9.1 uA at tt, and
+       the sense core sits 1.0 um higher to hold them. The schematic columns carry the drawn
+       column's wires (doc/failures.md, note 32). A PMOS on AZB resets the replica's RD during
+       auto-zero, which the slower data stage had left 42.6 ps short of the next CLK rise at
+       sf_cold (note 34).
+     - Own row ``read_power_budget`` on the power bench, which reads the code with every cell
+       programmed on sixteen columns with the drawn column's wires: 0.447 mW at tt (sign-off run
+       of ``.ci/run`` on a clean clone of revision ec92d97, schematic). ``access_fast`` keeps the
+       slower loads in check: 2.453 ns at ss_cold in the same run, and 2.480 ns at crossing X2.
+       Own rows ``timing_order``, ``timing_idle`` and ``timing_measures`` judge the timing bench at
+       the five sign-off corners: at least 104.1 ps, at ff_hot, in the same run.
 
 The planted fault of ``residual_history`` was chosen from slips run on the schematic at revision
 d4c2902 (mc bench at ss_cold, ``--samples 0``, column 0 from its schematic), each as a copy of the

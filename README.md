@@ -35,7 +35,7 @@ when CLK falls, so Q moves once per read.
 ## Results
 
 The figures below come from one `signoff run signoff/agorom.toml`, made by `.ci/run` on a clean
-clone of revision a0791ac, which ended SIGNOFF PASS. Column 0 is the drawn column, extracted by Magic
+clone of revision ec92d97, which ended SIGNOFF PASS. Column 0 is the drawn column, extracted by Magic
 with its wiring capacitance, and every bench that holds it simulates that extraction. The other
 fifteen columns, the replica column, the timing block, the decoder, the header, the power-good
 detector, the clamps and the sequencer are simulated from their SPICE netlists with estimated wire
@@ -46,24 +46,26 @@ The mismatch row ran 40 fixed-seed samples at each of its two corners.
 | Figure                                        | Limit           | Result          | Corner          | Netlist     |
 |-----------------------------------------------|-----------------|-----------------|-----------------|-------------|
 | Wrong bits, wake and read of the test code    | 0               | 0               | every corner    | extracted   |
-| Wake-up, PD fall to first correct word        | at most 150 ns  | 71.5 ns         | ss_cold         | extracted   |
-| Access time, CLK rise to Q0 within 10%, worst history | at most 7 ns | 2.258 ns    | ss_cold         | extracted   |
-| Read-1 hold, CLK high 30 ns                   | holds           | holds, 130.9 mV | ff_hot          | extracted   |
+| Wake-up, PD fall to first correct word        | at most 150 ns  | 71.7 ns         | ss_cold         | extracted   |
+| Access time, CLK rise to Q0 within 10%, worst history | at most 7 ns | 2.453 ns    | ss_cold         | extracted   |
+| Read-1 hold, CLK high 30 ns                   | holds           | holds, 131.4 mV | ff_hot          | extracted   |
 | Mismatch, reads of 0 and 1 right              | 40 of 40        | 40 of 40        | ss_cold, ff_hot | extracted   |
 | Power-down current                            | at most 2 uA    | 0.0099 uA       | ff_hot          | extracted   |
-| Average read power at 50 MHz                  | at most 0.9 mW  | 0.440 mW        | tt              | extracted   |
-| Auto-zero loop phase margin                   | at least 45 deg | 86.2 deg        | ss_cold         | extracted   |
-| Model access time against the column          | within 15%      | 13.42%          | tt              | extracted   |
+| Average read power at 50 MHz, test code       | at most 0.9 mW  | 0.408 mW        | tt              | extracted   |
+| Auto-zero loop phase margin                   | at least 45 deg | 88.7 deg        | ss_cold         | extracted   |
+| Model access time against the column          | within 15%      | 13.36%          | tt              | extracted   |
 | Sequencer bench around the model, failed checks | 0              | 0               | no corner       | model       |
 | Sequencer reset test, unknown outputs          | 0               | 0               | no corner       | RTL, netlist |
 | Sequencer worst slack after the stock flow, slow Liberty | at least 0 ns | 0.525 ns | ss_n40C_1v60  | routed      |
 | Sequencer worst slack after the stock flow, fast Liberty | at least 0 ns | 0.123 ns | ff_n40C_1v95  | routed      |
 | Sequencer routing violations                  | 0               | 0               | no corner       | routed      |
-| Access time, worst history (own row `access_fast`) | at most 2.5 ns | 2.258 ns    | ss_cold         | extracted   |
-| Q toward the wrong rail while a bit keeps its value (own row `q_once`) | at most 10% of VDD | 0.08% | ff_hot | extracted |
-| Read power, read path's budget (own row `read_power_budget`) | at most 0.45 mW | 0.440 mW | tt     | extracted   |
-| Residual on X at AZ fall over the step (own row `residual_history`) | at most 25% | 7.07% | ss_cold, 1.539 V | extracted |
-| Decision margin over the step (own row `decision_margin`) | at least 75% | 88.1%     | ss_cold, 1.539 V | extracted  |
+| Access time, worst history (own row `access_fast`) | at most 2.5 ns | 2.453 ns    | ss_cold         | extracted   |
+| Q toward the wrong rail while a bit keeps its value (own row `q_once`) | at most 10% of VDD | 0.07% | ff_hot | extracted |
+| Read power with every cell programmed, read path's budget (own row `read_power_budget`) | at most 0.45 mW | 0.447 mW | tt | schematic |
+| Wrong outputs while every cell programmed is read (own row `power_code_reads`) | 0 | 0 | tt | schematic |
+| Residual on X at AZ fall over the step (own row `residual_history`) | at most 25% | 7.75% | ss_cold, 1.539 V | extracted |
+| Decision margin over the step (own row `decision_margin`) | at least 75% | 87.3%     | ss_cold, 1.539 V | extracted  |
+| Smallest gap between ordered phase edges (own row `timing_order`) | at least 100 ps | 104.1 ps | ff_hot | schematic |
 | Reads with VDDR at 1.539 V (own row `read_low_rail`) | all right  | all right       | ss_cold         | extracted   |
 
 The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
@@ -72,17 +74,27 @@ figures.
 The access bench reads bit 0 through the worst history: a 1 and a 1, two cycles with RDEN low, a
 0 after a 1 as the first read after RDEN, six more 0s, then a 1 after seven 0s, a 1 after a 1, a 0
 after a 1 and a 1 after a 0. Its access time is the worst of every read in which Q0 changes; Q0
-keeps its value in the others. The slowest was the first read after RDEN, a 0 after a 1
-(2.258 ns), and the 1 after seven 0s took 2.182 ns. Q moves once per read: a bit that kept its
-value moved at most 0.08% of VDD toward the other rail, at any corner.
+keeps its value in the others. The slowest was the later 0 after a 1 (2.453 ns); the first read
+after RDEN, also a 0 after a 1, took 2.449 ns, and the slowest 1 after a 0 2.377 ns. Q moves once
+per read: a bit that kept its value moved at most 0.07% of VDD toward the other rail, at any
+corner. The plan's aim of 2.3 ns is not met: the load switches that keep the read power of every
+cell programmed within its budget slowed the sense (2.258 ns before them; doc/failures.md, note
+32).
 
 The mc bench reads a first 0 after RDEN, 0s up to a 0 after six 0s, a 1 after seven 0s, a 1 after
 a 1, a 0 after a 1, a 1 after a 0 and a 1 after two 1s, then once more after 400 ns of auto-zero,
 whose X is the settled trip point. The residual is X minus that trip at every AZ fall, and the
 decision margin is X 0.2 ns after KICK reaches 90% minus the trip, worst of the 1-reads, both as a
-share of the step. At ss_cold the residual was 4.09% at 1.62 V and 7.07% at 1.539 V, and the
-decision margin 92.9% and 88.1%. Over the 40 mismatch samples at 1.62 V the decision margin was at
-least 92.6% at ss_cold and 82.5% at ff_hot.
+share of the step. At ss_cold the residual was 4.95% at 1.62 V and 7.75% at 1.539 V, and the
+decision margin 92.6% and 87.3%. Over the 40 mismatch samples at 1.62 V the decision margin was at
+least 91.9% at ss_cold and 80.7% at ff_hot.
+
+Every programmed cell that is read discharges its bitline, so the code with every cell programmed
+draws the most read power. The power bench (`benches/power.sp`) wakes the macro with that code
+(`rom/all_programmed.hex`) on sixteen schematic columns that carry the drawn column's wires, and
+takes the read power over the same ten cycles as the wake bench takes it for the test code. The own
+row `read_power_budget` is judged on it: 0.447 mW at tt, against the read path's budget of 0.45
+mW, which leaves 0.7% (doc/failures.md, note 32).
 
 ## Model
 
@@ -96,13 +108,14 @@ column's. Its use and accuracy at each corner are in the datasheet, section 7.
 ## Drawn column
 
 `layout/agorom_col0.tcl` draws agorom_col0 from the kit's device generators as a slice that sixteen
-copies abut into the array. The sense loads' HOLD switches (XMLS and XDLS) stand on end at the right
-edge of the slice, above XML. `signoff run signoff/column.toml` judges the column alone: Magic DRC
+copies abut into the array. The sense loads' HOLD switches (XMLS and XDLS, 0.5 um and 0.8 um long,
+which also set part of each load's current) stand on end at the right edge of the slice, above XML,
+and the sense core sits above them. `signoff run signoff/column.toml` judges the column alone: Magic DRC
 and the kit's KLayout deck are clean, netgen LVS matches its 52 devices and 27 ports, `column_read`
 is met at the five corners on the extraction, and the planted wrong-bit fault is caught by LVS.
 
 The figures below come from the extracted layout, in the run `column` of that command made by
-`.ci/run` on the clean clone of revision a0791ac, which ended SIGNOFF PASS
+`.ci/run` on the clean clone of revision ec92d97, which ended SIGNOFF PASS
 (`build/signoff/column/report.json`). The wiring figures sum the capacitors that Magic extracted on
 each net in the run's netlist (`build/signoff/column/netlists/agorom_col0.spice`), and the step is
 the one that the column bench printed at ss_cold. The budgets are those of the plan.
@@ -110,12 +123,12 @@ the one that the column bench printed at ss_cold. The budgets are those of the p
 | Figure                         | Budget           | Drawn        |
 |--------------------------------|------------------|--------------|
 | Pitch                          | at most 8 um     | 8.00 um      |
-| Height                         | at most 45 um    | 38.40 um     |
-| Area                           |                  | 307.16 um2   |
+| Height                         | at most 45 um    | 39.40 um     |
+| Area                           |                  | 315.16 um2   |
 | Capacitors inside the edges    | at least 0.67 um | 1.00 um      |
-| Wiring on X                    | at most 15 fF    | 14.08 fF     |
+| Wiring on X                    | at most 15 fF    | 14.07 fF     |
 | Wiring on BL                   | at most 15 fF    | 14.52 fF     |
-| Step at ss_cold                | at least 100 mV  | 145.0 mV     |
+| Step at ss_cold                | at least 100 mV  | 145.8 mV     |
 
 Magic counts the metal4 over each MIM a second time. That adds about 0.67 fF to each 2 x 2 um unit
 and 3.74 fF between X and BL over Cc, and the wiring figures above carry it. The 3.74 fF term is in
@@ -169,6 +182,7 @@ Other targets are listed below.
 | Target             | Does                                                                     |
 |--------------------|--------------------------------------------------------------------------|
 | `make array`       | types out the ROM columns from `rom/code.hex` (`scripts/gen_array.tcl`)  |
+| `make power-array` | types out all sixteen columns of `rom/all_programmed.hex` as schematics with the drawn column's wires, under `build/power/`, for the power bench |
 | `make seq`         | takes the sequencer through ORFS to a routed block and writes its SPICE netlist under `build/` |
 | `make seq-quick`   | Icarus check of the sequencer RTL and of its routed netlist              |
 | `make seqreset`    | Icarus reset test of the sequencer RTL and netlist (the `seqreset` bench) |
@@ -192,7 +206,7 @@ While designing, one bench runs at one corner with
 | Folder     | Contents                                                                 |
 |------------|--------------------------------------------------------------------------|
 | spice/     | one block a file; `agorom_col0.spice` and `agorom_array.spice` are generated |
-| rom/       | the ROM code, `code.hex`                                                 |
+| rom/       | the ROM code, `code.hex`, and `all_programmed.hex`, the code that draws the most read power |
 | rtl/       | the sequencer, the real-number model and its parameter files             |
 | layout/    | the Magic script of column 0                                             |
 | flow/      | the sequencer's ORFS configuration, SDC, hook and flow scripts, and the quick mapping of the reset test |

@@ -50,18 +50,20 @@ crossings.
 `make crossings` runs `signoff run benches/crossings.toml`, which runs every bench at every
 crossing and writes its report to `build/signoff/crossings/`: `report.json` with the verdict,
 `spec/table.md` with each row's worst figure and `spec/values.csv` with every figure at every
-crossing. It took 7 min 6 s on 8 cores (45 min of CPU time).
+crossing. The timing bench and its rows come from `benches/timing_rows.toml`, which the sign-off
+includes too. The run below took 15 min 6 s on 8 cores that it shared with five runs of the model
+bench (66 min of CPU time).
 
 ## 4 Results
 
-The run of `make crossings` at revision 1d4a42f ended SIGNOFF PASS: every row was met at every
-crossing, and no run failed. Its table, `build/signoff/crossings/spec/table.md`, is copied below as
-signoff wrote it. "Met on the schematic" means that the blocks other than column 0 were simulated
-from their netlists.
+The run of `make crossings` with the circuits of revision ec92d97, in its working tree before it
+was committed, ended SIGNOFF PASS: every row was met at every crossing, and no run failed. Its
+table, `build/signoff/crossings/spec/table.md`, is copied below as signoff wrote it. "Met on the
+schematic" means that the blocks other than column 0 were simulated from their netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest gap between ordered phase edges of both orders | at least 100 | 105.9 | ps | x6_ff_hot_high_rc | 105.9 | 176.57 | met on the schematic |
+| Smallest gap between ordered phase edges of both orders | at least 100 | 105.96 | ps | x6_ff_hot_high_rc | 105.96 | 176.58 | met on the schematic |
 | Phases at their idle levels with RDEN low | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
 | Timing bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
 | Word lines, selected one at full swing in its cycle, every other one quiet | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
@@ -76,18 +78,18 @@ from their netlists.
 | CLK falls from PD fall to RDEN rise (wake budget, RDEN at the fourth) | at most 4 | 3 |  | x1_ss_hv_cold | 3 | 3 | met on the schematic |
 | Sequencer and clock gate current in power-down with CLK running (ngspice models, PD budget) | at most 0.5 | 0.47937 | uA | x1_ss_hv_cold | 0.0036526 | 0.47937 | met on the schematic |
 | Sequencer bench, failed measurements | at most 0 | 0 |  | x1_ss_hv_cold | 0 | 0 | met on the schematic |
-| Access time, CLK rise to Q0 within 10% of its final value, worst transition and history | at most 7 | 2.301 | ns | x2_ss_hot | 1.058 | 2.301 | met on the schematic |
-| Access time, stretch | at most 4 | 2.301 | ns | x2_ss_hot | 1.058 | 2.301 | met on the schematic (stretch) |
-| Q toward the wrong rail while a bit keeps its value, share of VDD | at most 10 | 0.07 | % | x6_ff_hot_high_rc | 0.04 | 0.07 | met on the schematic |
-| Kick step on X at the 1-read of row 5 (step budget) | at least 100, at most 250 | 138.53 | mV | x5_ss_cold_low_rc | 138.53 | 185.59 | met on the schematic |
-| Bitline peak above VDDR over the run (bitline budget) | at most 200 | -99.963 | mV | x6_ff_hot_high_rc | -271.72 | -99.963 | met on the schematic |
-| Bitline dip below VSS over the run (bitline budget) | at most 200 | 7.9217 | mV | x5_ss_cold_low_rc | 6.588 | 7.9217 | met on the schematic |
+| Access time, CLK rise to Q0 within 10% of its final value, worst transition and history | at most 7 | 2.48 | ns | x2_ss_hot | 1.136 | 2.48 | met on the schematic |
+| Access time, stretch | at most 4 | 2.48 | ns | x2_ss_hot | 1.136 | 2.48 | met on the schematic (stretch) |
+| Q toward the wrong rail while a bit keeps its value, share of VDD | at most 10 | 0.07 | % | x3_ff_lv_hot | 0.04 | 0.07 | met on the schematic |
+| Kick step on X at the 1-read of row 5 (step budget) | at least 100, at most 250 | 138.84 | mV | x5_ss_cold_low_rc | 138.84 | 185.99 | met on the schematic |
+| Bitline peak above VDDR over the run (bitline budget) | at most 200 | -101.49 | mV | x6_ff_hot_high_rc | -273.07 | -101.49 | met on the schematic |
+| Bitline dip below VSS over the run (bitline budget) | at most 200 | 8.2451 | mV | x5_ss_cold_low_rc | 6.9318 | 8.2451 | met on the schematic |
 | Read-1 hold, fifteen programmed cells off on the bitline and CLK held high 30 ns | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
 | Column 0 reads its 0s and 1s, nominal sample | at least 1 | 1 |  | x1_ss_hv_cold | 1 | 1 | met on the schematic |
-| Decision margin, worst of a 1 after seven 0s, a 1 after a 1, a 1 after a 0 and a 1 after two 1s, share of the step | at least 75 | 88.603 | % | x3_ff_lv_hot | 88.603 | 95.02 | met on the schematic |
-| Kick step on X after the long auto-zero (step budget) | at least 100, at most 250 | 131.16 | mV | x3_ff_lv_hot | 131.16 | 172.41 | met on the schematic |
-| Phase margin of the auto-zero loop | at least 45 | 84.257 | deg | x5_ss_cold_low_rc | 84.257 | 93.054 | met on the schematic |
-| X minus the settled trip at every AZ fall over the worst history, share of the step | at most 25 | 10.017 | % | x6_ff_hot_high_rc | 5.1298 | 10.017 | met on the schematic |
+| Decision margin, worst of a 1 after seven 0s, a 1 after a 1, a 1 after a 0 and a 1 after two 1s, share of the step | at least 75 | 87.522 | % | x3_ff_lv_hot | 87.522 | 94.506 | met on the schematic |
+| Kick step on X after the long auto-zero (step budget) | at least 100, at most 250 | 132.82 | mV | x3_ff_lv_hot | 132.82 | 172.99 | met on the schematic |
+| Phase margin of the auto-zero loop | at least 45 | 87.506 | deg | x5_ss_cold_low_rc | 87.506 | 93.05 | met on the schematic |
+| X minus the settled trip at every AZ fall over the worst history, share of the step | at most 25 | 10.805 | % | x3_ff_lv_hot | 5.5482 | 10.805 | met on the schematic |
 
 ## 5 Figures at each crossing
 
@@ -96,7 +98,7 @@ significant digits. A negative bitline peak above VDDR means that the bitline st
 
 | Row | Unit | X1 | X2 | X3 | X4 | X5 | X6 |
 |---|---|---|---|---|---|---|---|
-| timing_order | ps | 123.4 | 173.9 | 132.1 | 146.3 | 176.6 | 105.9 |
+| timing_order | ps | 123.4 | 173.9 | 132 | 146.3 | 176.6 | 106 |
 | timing_idle |  | 1 | 1 | 1 | 1 | 1 | 1 |
 | timing_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
 | decoder_one_hot |  | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -111,18 +113,18 @@ significant digits. A negative bitline peak above VDDR means that the bitline st
 | seq_wake_edges |  | 3 | 3 | 3 | 3 | 3 | 3 |
 | seq_pd_current | uA | 0.4794 | 0.3903 | 0.006174 | 0.003653 | 0.01874 | 0.009246 |
 | seq_measures |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| access | ns | 1.354 | 2.301 | 1.417 | 1.893 | 2.105 | 1.058 |
-| access_stretch | ns | 1.354 | 2.301 | 1.417 | 1.893 | 2.105 | 1.058 |
-| q_once | % | 0.06 | 0.05 | 0.06 | 0.05 | 0.04 | 0.07 |
-| access_step | mV | 185.6 | 151 | 139.2 | 144.9 | 138.5 | 180.1 |
-| access_bitline_high | mV | -137.1 | -271.7 | -136.5 | -190.8 | -247.7 | -99.96 |
-| access_bitline_low | mV | 7.836 | 6.588 | 7.819 | 7.127 | 7.922 | 7.568 |
+| access | ns | 1.433 | 2.48 | 1.557 | 2.026 | 2.317 | 1.136 |
+| access_stretch | ns | 1.433 | 2.48 | 1.557 | 2.026 | 2.317 | 1.136 |
+| q_once | % | 0.06 | 0.05 | 0.07 | 0.05 | 0.04 | 0.07 |
+| access_step | mV | 186 | 151.7 | 140 | 145.6 | 138.8 | 180.3 |
+| access_bitline_high | mV | -137.8 | -273.1 | -137.7 | -198.1 | -249.1 | -101.5 |
+| access_bitline_low | mV | 8.201 | 6.932 | 8.23 | 7.44 | 8.245 | 7.783 |
 | read1_hold |  | 1 | 1 | 1 | 1 | 1 | 1 |
 | column_reads |  | 1 | 1 | 1 | 1 | 1 | 1 |
-| decision_margin | % | 91.97 | 93.69 | 88.6 | 95.02 | 89.58 | 89.21 |
-| column_step | mV | 172.4 | 145.6 | 131.2 | 136.8 | 133.2 | 172.1 |
-| autozero_stability | deg | 92.5 | 91.5 | 92.58 | 90.4 | 84.26 | 93.05 |
-| residual | % | 7.036 | 5.13 | 10.01 | 5.18 | 6.019 | 10.02 |
+| decision_margin | % | 91.45 | 93.56 | 87.52 | 94.51 | 88.87 | 88.47 |
+| column_step | mV | 173 | 146.5 | 132.8 | 137.9 | 134.4 | 172.7 |
+| autozero_stability | deg | 92.55 | 91.83 | 92.76 | 91.19 | 87.51 | 93.05 |
+| residual | % | 7.469 | 5.548 | 10.81 | 5.695 | 6.31 | 10.7 |
 
 ## 6 Least margins
 
@@ -131,10 +133,10 @@ The rows with the least room at the crossings in that run are listed below.
 | Figure                 | Limit            | Worst      | Crossing |
 |------------------------|------------------|------------|----------|
 | seq.i_pd_ua            | at most 0.5 uA   | 0.479 uA   | X1       |
-| timing.gap_min_ps      | at least 100 ps  | 105.9 ps   | X6       |
-| mc.residual_pct        | at most 25%      | 10.02%     | X6       |
-| mc.decision_pct        | at least 75%     | 88.6%      | X3       |
-| access.t_access_ns     | at most 7 ns (stretch 4 ns) | 2.301 ns | X2 |
+| timing.gap_min_ps      | at least 100 ps  | 106.0 ps   | X6       |
+| mc.residual_pct        | at most 25%      | 10.81%     | X3       |
+| mc.decision_pct        | at least 75%     | 87.5%      | X3       |
+| access.t_access_ns     | at most 7 ns (stretch 4 ns) | 2.480 ns | X2 |
 
 The sequencer's power-down current is the figure closest to its budget, at the slow corner with
 the high supply (0.479 uA at X1, 0.390 uA at X2), against 0.009 uA at X6, where leakage should be
@@ -149,9 +151,10 @@ section on the model's power-down current; those one-cell decks were run by hand
 folder and are not part of the project. The row is met, and the specification binds the
 power-down current at ff_hot.
 
-The smallest gap between ordered phase edges is 105.9 ps at X6, the fast process with large
-passives: the replica's word line led KICK by 105.9 ps and PRE's fall led the word line by 106.1 ps
-(`gap_rwl_kick_ps` and `gap_pre_wl_ps` in that run's timing log). The residual is largest at X3 and X6, the fast process at 85 C, about 10% of the
-step against 25% allowed. The access is slowest at X2, slow and hot at the low supply, 2.301 ns,
-above the 2.258 ns of the ss_cold sign-off corner in the bench run of the same revision; the own
-row `access_fast` binds ss_cold only.
+The smallest gap between ordered phase edges is 106.0 ps at X6, the fast process with large
+passives: the replica's word line led KICK by 105.96 ps and PRE's fall led the word line by
+106.0 ps (`gap_rwl_kick_ps` and `gap_pre_wl_ps` in that run's timing log). The residual is largest
+at X3 and X6, the fast process at 85 C, about 11% of the step against 25% allowed. The access is
+slowest at X2, slow and hot at the low supply, 2.480 ns on the first read after RDEN, above the
+2.453 ns that the model bench's access run gave at the ss_cold sign-off corner with the same
+circuits; the own row `access_fast`, 2.5 ns, binds ss_cold only, and X2 would leave it 20 ps.

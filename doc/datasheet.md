@@ -13,7 +13,7 @@ wakes the macro from power-down, reads rows 0 to 15 once and raises READY.
 Every figure below names the run that made it and says whether column 0 was the extracted layout,
 whether the rest was simulated from its schematic, or whether the figure comes from the model.
 "Sign-off run" means the run of `signoff run signoff/agorom.toml` in `make check`, made by `.ci/run`
-on a clean clone of revision a0791ac (1258 s on 8 cores), whose figures are kept in
+on a clean clone of revision ec92d97, whose figures are kept in
 `build/signoff/agorom/report.json` and `build/signoff/agorom/spec/`.
 
 ## 1 Design
@@ -43,7 +43,7 @@ SystemVerilog placed and routed by the kit's stock flow.
 |----------------|---------------------------------------------------------------------------------|
 | agorom_cell_p  | programmed cell, nfet_01v8 0.42/0.15 um with its drain contact, reads 0         |
 | agorom_cell_u  | unprogrammed cell, the same device without the contact, reads 1                 |
-| agorom_sense   | pre-charge NMOS, Cc 76 fF, Ck one unit, Cg eight units; sense stage: NMOS against a long PMOS load (L 0.65 um), footer, auto-zero gate; long-channel keeper; data stage: NMOS against a PMOS load of L 1.95 um, whose threshold sits near trip; load switches on HOLD |
+| agorom_sense   | pre-charge NMOS, Cc 76 fF, Ck one unit, Cg eight units; sense stage: NMOS against a long PMOS load (L 0.65 um), footer, auto-zero gate; long-channel keeper; data stage: NMOS against a PMOS load of L 1.95 um, whose threshold sits near trip; load switches on HOLD (L 0.5 um and 0.8 um), which also set part of the loads' current |
 | agorom_latch   | input inverter, latch transparent while LE is high, output driver from the latch node |
 | agorom_replica | a column of sixteen programmed cells, one read on every cycle and fifteen held off, three MIM units of extra bitline load and a sense; its data stage gives the strobe RD |
 | agorom_timing  | CLK buffer and phase generator, interlocked by logic: the word line after AZ and PRE, KICK set by WLEN, PRE held until RWL falls, LE from RD until CLK falls, HOLD after LE |
@@ -86,8 +86,8 @@ time resets the sequencer and puts the core to sleep, and QV and READY fall with
 gate, ahead of the clamp on Q. A wake cut by PD restarts from row 0 at the next PD fall.
 
 The plot below shows a wake at tt from the wake bench's deck with more signals saved
-(`benches/plots/wake.sp`, `make plots` at revision 1d4a42f, column 0 extracted, the rest from the
-schematic). Q0 moves only where bit 0 of the code changes from one row to the next, once in each
+(`benches/plots/wake.sp`, `make plots` with the circuits of revision ec92d97, column 0 extracted,
+the rest from the schematic). Q0 moves only where bit 0 of the code changes from one row to the next, once in each
 such read; READY rose 380.1 ns after PD fell.
 
 ![Wake at tt](wake_tt.png)
@@ -113,28 +113,32 @@ AZ    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
 WLEN  ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  0.68 ns
 WL0   ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  0.82 ns (access bench)
 KICK  _____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___  1.05 ns
-D     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾  1.44 ns, column 0 reading 0
-RD    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________/‾‾‾  1.59 ns, replica
-LE    _____________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾\___  1.84 ns
-Q0    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________  2.26 ns within 10% of VSS
+D     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾  1.68 ns, column 0 reading 0
+RD    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________/‾‾‾  1.76 ns, replica
+LE    _____________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾\___  2.03 ns
+Q0    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________  2.45 ns within 10% of VSS
               |-------------------| 1 ns                        CLK falls at 10 ns (not to scale)
 ```
 
 The times in the diagram are the first read after RDEN, a 0 after a 1, at ss_cold, at the 50%
 points (Q within 10% of VSS), from the plot run below. In that run the word line WL0 is not saved;
-the access bench measured it 0.816 ns after CLK in the same read (`t_clk_wl_ns`). LE opened
-0.40 ns after column 0's D fell, which is the strobe's margin for the sense's mismatch, and Q was
-within 10% 0.42 ns after LE rose.
+the access bench measured it 0.815 ns after CLK in the same read (`t_clk_wl_ns`). LE opened
+0.35 ns after column 0's D fell, which is the strobe's margin for the sense's mismatch, and Q was
+within 10% 0.41 ns after LE rose. In the 0s that follow a 0, D fell later, 1.64 ns to 1.73 ns after
+CLK, and LE opened 0.305 ns after the latest of them, just over the plan's 0.3 ns. The extracted
+column's Y carries 3.5 fF of wiring that the replica's schematic does not, which the slower loads
+of the read-power fix weigh more (doc/failures.md, note 32), so the margin will grow when the
+replica is drawn, and the access time with it.
 
 The plot below shows reads of bit 0 at ss_cold, from a copy of the access bench
-(`benches/plots/access.sp`, `make plots` at revision 1d4a42f, column 0 extracted, the rest from the
-schematic): 1 and 1, two cycles with RDEN low, then a 0 after a 1 as the first read after RDEN, six
+(`benches/plots/access.sp`, `make plots` with the circuits of revision ec92d97, column 0 extracted,
+the rest from the schematic): 1 and 1, two cycles with RDEN low, then a 0 after a 1 as the first read after RDEN, six
 more 0s, 1 after seven 0s, 1 after a 1, 0 after a 1 and 1 after a 0. Q0 moves once in each read that
-changes it and stays put in the others: its highest level over the six 0s after the first was 0.05
+changes it and stays put in the others: its highest level over the six 0s after the first was 0.06
 mV (`q0_run_max_v`). Where Q0 falls, it first rises up to 0.13 V above VDD for about 0.1 ns, coupled
 from its driver's input through the driver's gate capacitance. The two cycles with RDEN low and
 READY low leave the sense off with its auto-zero gate closed, so X rises to VDDR and lifts the
-bitline that the 1-read left at VDDR to 1.80 V. The macro never reaches that state, since its only
+bitline that the 1-read left at VDDR to 1.79 V. The macro never reaches that state, since its only
 idle after reads follows READY, with the gate open; the access bench leaves the gap out of its
 bitline figure.
 
@@ -146,18 +150,18 @@ history in which Q0 changes (section 4).
 
 | Parameter                                         | Value     | Corner  | Source                                    |
 |---------------------------------------------------|-----------|---------|-------------------------------------------|
-| Access time, CLK rise to Q valid, worst history   | 2.258 ns  | ss_cold | access bench, sign-off run, extracted     |
-| Access time, 1 after seven 0s                     | 2.182 ns  | ss_cold | access bench, sign-off run, extracted     |
-| Access time at the typical corner                 | 1.376 ns  | tt      | model bench's access run, extracted       |
-| Access time at the fast corner                    | 0.987 ns  | ff_hot  | model bench's access run, extracted       |
-| Earliest Q change after CLK rise (Q hold)         | 1.04 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
-| Wake-up, PD fall to the first word on Q settled   | 71.5 ns   | ss_cold | wake bench, sign-off run, extracted       |
+| Access time, CLK rise to Q valid, worst history   | 2.453 ns  | ss_cold | access bench, sign-off run, extracted     |
+| Access time, slowest 1 after a 0                  | 2.377 ns  | ss_cold | access bench, sign-off run, extracted     |
+| Access time at the typical corner                 | 1.479 ns  | tt      | model bench's access run, extracted       |
+| Access time at the fast corner                    | 1.062 ns  | ff_hot  | model bench's access run, extracted       |
+| Earliest Q change after CLK rise (Q hold)         | 1.12 ns   | ff_hot  | model parameters of ff_hot, block runs (1) |
+| Wake-up, PD fall to the first word on Q settled   | 71.7 ns   | ss_cold | wake bench, sign-off run, extracted       |
 | CLK falls between PD fall and RDEN, worst phase   | 3         | every   | wake bench, `edges_to_rden`, sign-off run |
 | PD pulse width                                    | at least one CLK period | |                              |
 
 (1) The sum of the strobe, latch and clamp delays of a rising Q (`t_clk_le`, `t_latch_up` and
-`t_iso_up` in `rtl/params/agorom_ff_hot.params`, from the model bench at ff_hot at revision
-1d4a42f), to Q's midpoint. Q does not move before the strobe.
+`t_iso_up` in `rtl/params/agorom_ff_hot.params`, from the model bench at ff_hot with the circuits
+of revision ec92d97), to Q's midpoint. Q does not move before the strobe.
 
 The wake bench lets PD fall 0.5 ns after a CLK fall, the worst phase, and RDEN rises at the fourth
 fall. A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
@@ -173,33 +177,36 @@ and fs_hot (1.98 V, 85 C).
 | Parameter                                      | Limit           | Figure        | Corner          | Source                         | Run           |
 |------------------------------------------------|-----------------|---------------|-----------------|--------------------------------|---------------|
 | Wrong bits, wake and read of the test code     | 0               | 0             | every corner    | extracted column 0, schematic  | sign-off, wake |
-| Wake-up, PD fall to first correct word         | at most 150 ns  | 71.5 ns       | ss_cold         | extracted column 0, schematic  | sign-off, wake |
-| Access time, CLK rise to Q within 10%          | at most 7 ns    | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
-| Access time, stretch                           | at most 4 ns    | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
-| Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130.9 mV | ff_hot        | extracted column 0             | sign-off, hold |
+| Wake-up, PD fall to first correct word         | at most 150 ns  | 71.7 ns       | ss_cold         | extracted column 0, schematic  | sign-off, wake |
+| Access time, CLK rise to Q within 10%          | at most 7 ns    | 2.453 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Access time, stretch                           | at most 4 ns    | 2.453 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 131.4 mV | ff_hot        | extracted column 0             | sign-off, hold |
 | Mismatch, reads of 0 and 1 right               | 40 of 40        | 40 of 40      | ss_cold, ff_hot | extracted column 0             | sign-off, mc   |
 | Power-down current, PD high                    | at most 2 uA    | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
 | Power-down current, stretch                    | at most 0.5 uA  | 0.0099 uA     | ff_hot          | extracted column 0, schematic  | sign-off, pdcur |
-| Average power, continuous reads at 50 MHz      | at most 0.9 mW  | 0.440 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
-| Auto-zero loop phase margin                    | at least 45 deg | 86.2 deg      | ss_cold         | extracted column 0             | sign-off, azloop |
-| Model access time against the column           | within 15%      | 13.42%        | tt              | model against extracted column | sign-off, model |
+| Average power, continuous reads at 50 MHz, test code | at most 0.9 mW | 0.408 mW | tt           | extracted column 0, schematic  | sign-off, wake |
+| Auto-zero loop phase margin                    | at least 45 deg | 88.7 deg      | ss_cold         | extracted column 0             | sign-off, azloop |
+| Model access time against the column           | within 15%      | 13.36%        | tt              | model against extracted column | sign-off, model |
 | Sequencer bench around the model, failed checks | 0              | 0             | no corner       | model                          | sign-off, seqbench |
 | Sequencer reset test, unknown outputs          | 0               | 0             | no corner       | RTL and mapped netlist         | sign-off, seqreset |
 | Sequencer worst slack, slow Liberty, 5% derate | at least 0 ns   | 0.525 ns      | ss_n40C_1v60    | routed sequencer               | sign-off, seqflow |
 | Sequencer worst slack, fast Liberty, 5% derate | at least 0 ns   | 0.123 ns      | ff_n40C_1v95    | routed sequencer               | sign-off, seqflow |
 | Sequencer routing violations                   | 0               | 0             | no corner       | routed sequencer               | sign-off, seqflow |
-| Access time, worst history (own row)           | at most 2.5 ns  | 2.258 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
-| Q toward the wrong rail, bit kept (own row)    | at most 10% of VDD | 0.08%      | ff_hot (all five) | extracted column 0, schematic | sign-off, access |
-| Read power, read path's budget (own row)       | at most 0.45 mW | 0.440 mW      | tt              | extracted column 0, schematic  | sign-off, wake |
-| Residual on X at AZ fall over the step (own row) | at most 25%   | 7.07%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
-| Decision margin over the step (own row)        | at least 75%    | 88.1%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
+| Access time, worst history (own row)           | at most 2.5 ns  | 2.453 ns      | ss_cold         | extracted column 0, schematic  | sign-off, access |
+| Q toward the wrong rail, bit kept (own row)    | at most 10% of VDD | 0.07%      | ff_hot (all five) | extracted column 0, schematic | sign-off, access |
+| Read power, every cell programmed, read path's budget (own row) | at most 0.45 mW | 0.447 mW | tt | schematic, drawn column's wires on every column | sign-off, power |
+| Wrong outputs, every cell programmed (own row) | 0               | 0             | tt              | schematic                      | sign-off, power |
+| Residual on X at AZ fall over the step (own row) | at most 25%   | 7.75%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
+| Decision margin over the step (own row)        | at least 75%    | 87.3%         | ss_cold, 1.539 V | extracted column 0            | sign-off, mc   |
 | Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | extracted column 0             | sign-off, mc   |
+| Smallest gap between ordered phase edges (own row) | at least 100 ps | 104.1 ps    | ff_hot          | schematic                      | sign-off, timing |
+| Phases idle with RDEN low, failed measurements (own rows) | 1 and 0 | 1 and 0      | every corner    | schematic                      | sign-off, timing |
 
 The specification holds the figures of column 0 to its extracted layout. The other fifteen columns,
 the replica column, the timing block, the decoder, the header, the detector, the clamps and the
 sequencer are simulated from their netlists with estimated wire loads, the sequencer from its routed
-netlist. The replica's bitline and X wires are estimates of a drawn column's (15 fF each), so the
-strobe and the access time will move when the replica is drawn. The access and mc benches read the
+netlist. The bitline and X wires of the replica and of the other fifteen columns are estimates of
+the drawn column's (15 fF each), so the strobe and the access time will move when they are drawn. The access and mc benches read the
 histories of section 3.2 and section 6.
 
 ## 5 Supply
@@ -220,24 +227,27 @@ are given below. They must not be added.
 
 ### 5.2 Read power
 
-Every programmed cell that is read discharges its bitline, so the read power depends on the code.
-The wake bench gave the figures below, from `make power-code` at tt and at ff_hot
-(`POWER_CORNER=ff_hot`), which rebuilds the array and the drawn column for each code in a copy of
-the project, with the circuits of revision baf7ef6.
+Every programmed cell that is read discharges its bitline, which the pre-charge then lifts again,
+so the read power depends on the code, and the code with every cell programmed draws the most. The
+sign-off run judges the own row `read_power_budget` (0.45 mW, the read path's budget) on that code:
+the power bench (`benches/power.sp`) wakes the macro with `rom/all_programmed.hex` on sixteen
+schematic columns that carry the drawn column's wires (15 fF on the bitline and on X) and takes the
+read power over the same ten cycles of the first wake as the wake bench. The specification's row
+is judged on the wake bench, which reads the test code with column 0 extracted.
 
-| Code                              | Read power at 50 MHz, tt | Read power at 50 MHz, ff_hot | Source                          |
-|-----------------------------------|--------------------------|------------------------------|---------------------------------|
-| Test code (`rom/code.hex`)        | 0.440 mW                 | 0.681 mW                     | wake bench, extracted column 0  |
-| Every cell programmed (all 0000)  | 0.472 mW                 | 0.720 mW                     | wake bench, extracted column 0  |
+| Code                              | Read power at 50 MHz, tt | Source                                              |
+|-----------------------------------|--------------------------|-----------------------------------------------------|
+| Test code (`rom/code.hex`)        | 0.408 mW                 | wake bench, sign-off run, extracted column 0        |
+| Every cell programmed (all 0000)  | 0.447 mW                 | power bench, sign-off run, all schematic, drawn wires |
 
-Both codes are within the specification's 0.9 mW at both corners, though it binds the read power at
-tt only; ff_hot draws the most of the five corners. The own row `read_power_budget` (0.45 mW, the
-read path's budget) holds the test code at tt; every cell programmed draws 0.472 mW there, over that
-budget and within the specification's limit. At ff_hot, `make power-code` ended with exit status 1
-after printing its table, because `signoff sim` judges the own row at the corner that it runs, and
-the row is bound at tt only (doc/failures.md, note 31). For the test code the sign-off run's wake
-bench gave 0.283 mW at ss_cold, 0.265 mW at sf_cold and 0.674 mW at fs_hot; section 7.3 sets the
-model's figures beside these.
+Every cell programmed leaves 0.7% of the read path's budget, and both codes are within the
+specification's 0.9 mW. Through the whole low half of CLK the seventeen sense loads carry the
+auto-zero current, about 9.1 uA each at tt (DC runs of the sense with its switch and footer), which
+is the largest part of the read power; the loads' switches set part of it (doc/failures.md, note
+32). `make power-code` runs the wake bench for the test code and for any other code, rebuilding the
+array and the drawn column for that code in a copy of the project; `POWER_CORNER` picks the corner.
+For the test code the sign-off run's wake bench gave 0.272 mW at ss_cold, 0.259 mW at sf_cold,
+0.611 mW at ff_hot and 0.608 mW at fs_hot; section 7.3 sets the model's figures beside these.
 
 ### 5.3 Wake inrush
 
@@ -270,8 +280,8 @@ after 400 ns of auto-zero, whose X sets the settled trip point. The margins belo
 | Figure                                                    | ss_cold   | ff_hot    |
 |-----------------------------------------------------------|-----------|-----------|
 | Reads right                                               | 40 of 40  | 40 of 40  |
-| Decision margin over the step, worst sample               | 92.6%     | 82.5%     |
-| Residual on X at AZ fall over the step, worst sample      | 4.19%     | 15.2%     |
+| Decision margin over the step, worst sample               | 91.9%     | 80.7%     |
+| Residual on X at AZ fall over the step, worst sample      | 5.37%     | 16.2%     |
 
 The decision margin is X 0.2 ns after KICK reaches 90% of its swing minus the settled trip point,
 worst of the 1-reads, as a share of the step. The residual is X minus the settled trip at every
@@ -321,18 +331,21 @@ other blocks as schematics, and the committed parameter files are those runs' fi
 
 | Corner  | Access, extracted column | Access, model | Error  | Wake-up, model |
 |---------|--------------------------|---------------|--------|----------------|
-| tt      | 1.376 ns                 | 1.561 ns      | 13.4%  | 71.0 ns        |
-| ss_cold | 2.258 ns                 | 2.594 ns      | 14.9%  | 72.0 ns        |
-| ff_hot  | 0.987 ns                 | 1.103 ns      | 11.8%  | 70.6 ns        |
-| sf_cold | 1.874 ns                 | 2.062 ns      | 10.0%  | 71.5 ns        |
-| fs_hot  | 1.301 ns                 | 1.449 ns      | 11.4%  | 70.9 ns        |
+| tt      | 1.479 ns                 | 1.677 ns      | 13.4%  | 71.1 ns        |
+| ss_cold | 2.453 ns                 | 2.830 ns      | 15.4%  | 72.3 ns        |
+| ff_hot  | 1.062 ns                 | 1.179 ns      | 11.0%  | 70.6 ns        |
+| sf_cold | 2.106 ns                 | 2.279 ns      | 8.2%   | 71.7 ns        |
+| fs_hot  | 1.378 ns                 | 1.532 ns      | 11.2%  | 71.0 ns        |
 
 The model is slower than the column at every corner. Its Q moves at the strobe time `t_clk_le`
 of the timing bench plus the latch and clamp delays, and the timing bench's phase lines carry
-estimated loads: at ss_cold it puts the strobe at 2.10 ns, against 1.84 ns for LE in the core in
-the plot run of section 3.2. The wake bench was not run for these parameters, so the model's
-wake-up is given alone. These runs were made at revision 1d4a42f, and the committed parameter
-files are their files.
+estimated loads: at ss_cold it puts the strobe at 2.34 ns, against 2.03 ns for LE in the core in
+the plot run of section 3.2. The specification binds the model's access error at tt only, where it
+is 13.4%; at ss_cold it is 15.4%, and `signoff sim` judges the row at every corner that it runs, so
+`make model-params` copies all five files and then exits with status 1 (doc/failures.md, note 33).
+The wake bench was not run for these parameters, so the model's wake-up is given alone. These runs
+were made in the working tree of revision ec92d97 before it was committed, with the circuits of
+that revision, and the committed parameter files are their files.
 
 The model's supply current is the sum of the block runs' currents, so it does not see the currents
 that flow between blocks. The wake and pdcur benches were not run for these parameters, so the
@@ -340,11 +353,11 @@ table below gives the model alone.
 
 | Corner  | Read power, model | Power-down current, model |
 |---------|-------------------|---------------------------|
-| tt      | 0.462 mW          | 0.0014 uA                 |
-| ss_cold | 0.300 mW          | 0.0189 uA                 |
-| ff_hot  | 0.716 mW          | 0.0098 uA                 |
-| sf_cold | 0.284 mW          | 0.0010 uA                 |
-| fs_hot  | 0.700 mW          | 0.0056 uA                 |
+| tt      | 0.412 mW          | 0.0014 uA                 |
+| ss_cold | 0.278 mW          | 0.0189 uA                 |
+| ff_hot  | 0.621 mW          | 0.0098 uA                 |
+| sf_cold | 0.265 mW          | 0.0010 uA                 |
+| fs_hot  | 0.610 mW          | 0.0056 uA                 |
 
 The pdcur bench runs at ff_hot only, where the specification binds the power-down current. The
 model's 0.0189 uA at ss_cold is almost all one cell: the hold buffer dlygate4sd3_1 that the stock
@@ -388,9 +401,10 @@ and Q clamped low in power-down.
 Column 0 is drawn in Magic from the kit's device generators (`layout/agorom_col0.tcl`) as a slice
 that sixteen copies abut into the array. Magic DRC and the kit's KLayout deck are clean and netgen
 LVS matches (`signoff run signoff/column.toml`). In that command's run `column` in the sign-off
-run's `make check`, on the extracted layout, the slice is 8.00 um wide and 38.40 um high, an area of
-307.16 um2, with 14.08 fF of wiring on X and 14.52 fF on the bitline, and the column bench measured
-a step of 145.0 mV at ss_cold.
+run's `make check`, on the extracted layout, the slice is 8.00 um wide and 39.40 um high, an area of
+315.16 um2, with 14.07 fF of wiring on X and 14.52 fF on the bitline, and the column bench measured
+a step of 145.8 mV at ss_cold. The sense loads' switches, 0.5 um and 0.8 um long, stand on end at
+the slice's right edge under the FOOT track, and the sense core sits above them.
 
 ![Column 0](agorom_col0.png)
 
@@ -398,12 +412,12 @@ a step of 145.0 mV at ss_cold.
 
 - Q is valid from the access time after CLK rises until the next CLK rise. Q moves once per read,
   at the replica's strobe, and a bit that keeps its value from one read to the next stays within
-  0.08% of VDD of its rail (access bench, every corner). Sample Q at CLK's fall all the same, since
+  0.07% of VDD of its rail (access bench, every corner). Sample Q at CLK's fall all the same, since
   the access time is the only bound on when Q moves.
 - Q is undefined while QV is low. Between the wake and the first read it shows whatever state the
   latches powered up in, and it pulses when SLEEP falls: to 0.35 V (21% of VDD) at ss_cold and
-  0.33 V (17%) at ff_hot, above 10% of VDD for about 0.13 ns, in the plots' copy of the wake bench
-  (`make plots` at revision 1d4a42f, column 0 extracted, the rest from the schematic).
+  0.33 V (17%) at ff_hot, in the plots' copy of the wake bench (`make plots` with the circuits of
+  revision ec92d97, column 0 extracted, the rest from the schematic).
 - A, QV and READY change just after CLK falls, so the host's sampling flops see them at the next
   fall.
 - The wake draws the inrush of section 5.3 from VDD.

@@ -318,3 +318,78 @@ then exited with status 1. `signoff sim` judges every row of its bench at the co
 so the own row `read_power_budget`, which the sign-off binds at tt only, was judged at ff_hot and
 missed, and the script takes a failed `signoff sim` as a failed run. The figures stand; the exit
 status at ff_hot is recorded in the datasheet, section 5.2, and the script is unchanged.
+Since `read_power_budget` moved to the power bench (note 32), the wake bench at ff_hot carries no
+row that ff_hot misses: `make power-code POWER_CORNER=ff_hot` with the circuits of revision 010021f
+printed 0.615 mW for the test code and 0.677 mW with every cell programmed, and ended with status 0.
+
+## 32 Read power of the worst code over the budget
+
+The own row `read_power_budget` was judged on the wake bench, which reads the test code, and the
+fifteen schematic columns carried a bitline wire of 3 fF from before column 0 was drawn, against
+the 14.52 fF of BL and 14.08 fF of X that the drawn column carries. Every programmed cell that is
+read discharges its bitline, so the code with every cell programmed draws the most. With every
+cell programmed and the drawn column's wires on all sixteen columns, the macro drew 0.486 mW at tt
+against the plan's 0.45 mW (wake bench, `signoff sim --schematic`), and 0.447 mW on the test code.
+A debug copy of the wake deck at tt showed where the charge goes: about 215 uA flows through the
+seventeen sense loads through the whole low half of CLK, for the auto-zero, and a programmed cell
+takes its bitline from 1.25 V (1.67 V after a 1) to VSS within about 1 ns of the word line.
+
+Attempts, each against the same runs:
+
+1. The word line ended at the strobe (WLEN took LEB as a third input). The read power rose, to
+   0.4454 mW on the test code and 0.4796 mW with every cell programmed against 0.440 mW and
+   0.472 mW (`make power-code` at tt, column 0 extracted), and the access at ss_cold went from
+   2.258 ns to 2.291 ns, because the cell has already taken its bitline to VSS when the strobe
+   comes, at tt as at ss_cold. Reverted.
+2. Longer loads, XML 1.0 um and XDL 3.0 um, scaled together so that the data stage's threshold
+   stays near trip. Every cell programmed with drawn wires then drew 0.4417 mW, and the access
+   at ss_cold was 2.331 ns (both schematic), but the loads did not fit the 8 um slice: XDL ran
+   into XDN and XML past the slice's edge (Magic and KLayout DRC). High-Vt loads of the same
+   size were ruled out by DC runs alone: they cut the current by 15% at tt and by 26% at ss_cold,
+   where the access is judged, against 27% at both for the longer loads.
+3. Longer load switches, XMLS 0.5 um and XDLS 0.8 um (DC runs of the sense and the data stage:
+   9.1 uA at tt and 4.6 uA at ss_cold against 12.4 uA and 6.2 uA, the data stage's threshold 11
+   mV below trip at ff_hot to 19 mV above at ss_cold). The switches stand on end under the FOOT
+   track, so the first drawing put XDLS's LD via into it; the sense core now sits higher by the
+   switches' extra length, 1.0 um, and the column is 39.40 um high. `signoff run
+   signoff/column.toml` passed, with 14.07 fF on X and 14.52 fF on BL. The new power bench,
+   every cell programmed with drawn wires on all sixteen columns, gave 0.447 mW at tt, and the
+   access bench 2.348 ns at ss_cold (both schematic).
+
+The fifteen schematic columns now carry the drawn column's wires (15 fF on BL and on X), and the
+own row is judged on the power bench, which reads the code with every cell programmed. In the
+sign-off run at revision 010021f (column 0 extracted where a bench holds it) the power bench gave
+0.447 mW, the wake bench 0.408 mW on the test code, and the access bench 2.438 ns at ss_cold,
+against 2.258 ns before; the residual at 1.539 V went from 7.07% to 7.74% and the decision margin
+from 88.1% to 87.2%. With the replica's reset of note 34, the run of `.ci/run` on a clean clone of
+revision ec92d97 gave 0.447 mW and 2.453 ns. The access time has 1.9% left against its own row,
+and the read power 0.7% against its budget, so the two rows pull against each other through the
+loads' current.
+
+## 33 Model parameters stopped at a corner that the row does not bind
+
+With the longer load switches the model bench at ss_cold put the model's access at 2.825 ns
+against 2.438 ns for the extracted column, 15.9%, over the 15% that the specification binds at tt
+only (13.3% there); with the replica's reset of note 34 it was 2.830 ns against 2.453 ns, 15.4%. `signoff sim` judges the model's row at every corner that it runs, so `make
+model-params`, which stopped at the first run that did not pass, would have left the files of
+sf_cold and fs_hot from the old circuits. The target now runs all five corners, copies every
+parameter file that the bench wrote and exits with status 1 if any run did not pass. The five
+files were taken from runs of the same command, one a corner, in the working tree of revision
+ec92d97. The model's error at ss_cold comes from the timing bench's strobe, whose phase lines
+carry estimated loads (datasheet, section 7.3); it stays recorded there.
+
+## 34 Replica's strobe input slow to reset with the longer switches
+
+With the data stage's switch at 0.8 um, the replica's RD came back up only 42.6 ps before the next
+CLK rise at sf_cold (timing bench, `gap_rd_clk_fall_ps`, in the model bench's run at that corner),
+against 575 ps at ss_cold. RD drives the strobe's first inverter, 3.5 um of gate against 1.5 um
+on a column's D, and only the data stage's long load pulled it up: 7.3 ns after AZB fell. Had RD still been low at the
+next CLK rise, the latches would have opened at once. The sign-off rows did not see it, since no
+read went wrong. A minimum PMOS on AZB in the replica now restores RD during auto-zero, while
+the data stage's footer is off: RD was back 0.49 ns after AZB fell and 6.85 ns before the next
+CLK rise at sf_cold, and the smallest gap of the timing bench there was 167.9 ps (`tclsh
+benches/blocksim.tcl benches/blocks/timing.sp sf_cold`).
+The timing bench ran only inside the model bench and at the crossings, so no row of the sign-off
+saw the gap at sf_cold. Its bench and rows (`timing_order`, at least 100 ps, `timing_idle` and
+`timing_measures`) now sit in `benches/timing_rows.toml`, which both the sign-off and the crossings
+include, so the sign-off judges them at its five corners.
