@@ -44,7 +44,7 @@ proc column {bit words wordlines} {
     }
     # Column 0 is drawn, so its wires come from the extraction. The others
     # will be copies of it, so they carry its wiring, rounded up (the column
-    # sign-off extracted 14.52 fF on BL and 14.08 fF on X).
+    # sign-off extracted 14.52 fF on BL and 14.07 fF on X).
     if {$bit != 0 || $::every} {
         append text "\n* wires of the drawn column (estimate)\n"
         append text "CBLW BL VSS 15f\n"

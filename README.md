@@ -110,9 +110,10 @@ column's. Its use and accuracy at each corner are in the datasheet, section 7.
 `layout/agorom_col0.tcl` draws agorom_col0 from the kit's device generators as a slice that sixteen
 copies abut into the array. The sense loads' HOLD switches (XMLS and XDLS, 0.5 um and 0.8 um long,
 which also set part of each load's current) stand on end at the right edge of the slice, above XML,
-and the sense core sits above them. `signoff run signoff/column.toml` judges the column alone: Magic DRC
-and the kit's KLayout deck are clean, netgen LVS matches its 52 devices and 27 ports, `column_read`
-is met at the five corners on the extraction, and the planted wrong-bit fault is caught by LVS.
+and the sense core sits above them. `signoff run signoff/column.toml` judges the column alone: Magic
+DRC and the kit's KLayout deck are clean, netgen LVS matches its 52 devices and 27 ports,
+`column_read` is met at the five corners on the extraction, and the planted wrong-bit fault is
+caught by LVS.
 
 The figures below come from the extracted layout, in the run `column` of that command made by
 `.ci/run` on the clean clone of revision ec92d97, which ended SIGNOFF PASS

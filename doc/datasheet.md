@@ -87,8 +87,8 @@ gate, ahead of the clamp on Q. A wake cut by PD restarts from row 0 at the next 
 
 The plot below shows a wake at tt from the wake bench's deck with more signals saved
 (`benches/plots/wake.sp`, `make plots` with the circuits of revision ec92d97, column 0 extracted,
-the rest from the schematic). Q0 moves only where bit 0 of the code changes from one row to the next, once in each
-such read; READY rose 380.1 ns after PD fell.
+the rest from the schematic). Q0 moves only where bit 0 of the code changes from one row to the
+next, once in each such read; READY rose 380.1 ns after PD fell.
 
 ![Wake at tt](wake_tt.png)
 
@@ -132,15 +132,15 @@ replica is drawn, and the access time with it.
 
 The plot below shows reads of bit 0 at ss_cold, from a copy of the access bench
 (`benches/plots/access.sp`, `make plots` with the circuits of revision ec92d97, column 0 extracted,
-the rest from the schematic): 1 and 1, two cycles with RDEN low, then a 0 after a 1 as the first read after RDEN, six
-more 0s, 1 after seven 0s, 1 after a 1, 0 after a 1 and 1 after a 0. Q0 moves once in each read that
-changes it and stays put in the others: its highest level over the six 0s after the first was 0.06
-mV (`q0_run_max_v`). Where Q0 falls, it first rises up to 0.13 V above VDD for about 0.1 ns, coupled
-from its driver's input through the driver's gate capacitance. The two cycles with RDEN low and
-READY low leave the sense off with its auto-zero gate closed, so X rises to VDDR and lifts the
-bitline that the 1-read left at VDDR to 1.79 V. The macro never reaches that state, since its only
-idle after reads follows READY, with the gate open; the access bench leaves the gap out of its
-bitline figure.
+the rest from the schematic): 1 and 1, two cycles with RDEN low, then a 0 after a 1 as the first
+read after RDEN, six more 0s, 1 after seven 0s, 1 after a 1, 0 after a 1 and 1 after a 0. Q0 moves
+once in each read that changes it and stays put in the others: its highest level over the six 0s
+after the first was 0.06 mV (`q0_run_max_v`). Where Q0 falls, it first rises up to 0.13 V above VDD
+for about 0.1 ns, coupled from its driver's input through the driver's gate capacitance. The two
+cycles with RDEN low and READY low leave the sense off with its auto-zero gate closed, so X rises to
+VDDR and lifts the bitline that the 1-read left at VDDR to 1.79 V. The macro never reaches that
+state, since its only idle after reads follows READY, with the gate open; the access bench leaves
+the gap out of its bitline figure.
 
 ![Read cycle at ss_cold](read_ss_cold.png)
 
@@ -206,8 +206,8 @@ The specification holds the figures of column 0 to its extracted layout. The oth
 the replica column, the timing block, the decoder, the header, the detector, the clamps and the
 sequencer are simulated from their netlists with estimated wire loads, the sequencer from its routed
 netlist. The bitline and X wires of the replica and of the other fifteen columns are estimates of
-the drawn column's (15 fF each), so the strobe and the access time will move when they are drawn. The access and mc benches read the
-histories of section 3.2 and section 6.
+the drawn column's (15 fF each), so the strobe and the access time will move when they are drawn.
+The access and mc benches read the histories of section 3.2 and section 6.
 
 ## 5 Supply
 

@@ -326,7 +326,7 @@ printed 0.615 mW for the test code and 0.677 mW with every cell programmed, and 
 
 The own row `read_power_budget` was judged on the wake bench, which reads the test code, and the
 fifteen schematic columns carried a bitline wire of 3 fF from before column 0 was drawn, against
-the 14.52 fF of BL and 14.08 fF of X that the drawn column carries. Every programmed cell that is
+the 14.52 fF of BL and 14.08 fF of X that the drawn column carried. Every programmed cell that is
 read discharges its bitline, so the code with every cell programmed draws the most. With every
 cell programmed and the drawn column's wires on all sixteen columns, the macro drew 0.486 mW at tt
 against the plan's 0.45 mW (wake bench, `signoff sim --schematic`), and 0.447 mW on the test code.
@@ -368,28 +368,29 @@ loads' current.
 
 ## 33 Model parameters stopped at a corner that the row does not bind
 
-With the longer load switches the model bench at ss_cold put the model's access at 2.825 ns
-against 2.438 ns for the extracted column, 15.9%, over the 15% that the specification binds at tt
-only (13.3% there); with the replica's reset of note 34 it was 2.830 ns against 2.453 ns, 15.4%. `signoff sim` judges the model's row at every corner that it runs, so `make
-model-params`, which stopped at the first run that did not pass, would have left the files of
-sf_cold and fs_hot from the old circuits. The target now runs all five corners, copies every
-parameter file that the bench wrote and exits with status 1 if any run did not pass. The five
-files were taken from runs of the same command, one a corner, in the working tree of revision
-ec92d97. The model's error at ss_cold comes from the timing bench's strobe, whose phase lines
-carry estimated loads (datasheet, section 7.3); it stays recorded there.
+With the longer load switches the model bench at ss_cold put the model's access at 2.825 ns against
+2.438 ns for the extracted column, 15.9%, over the 15% that the specification binds at tt only
+(13.3% there); with the replica's reset of note 34 it was 2.830 ns against 2.453 ns, 15.4%. `signoff
+sim` judges the model's row at every corner that it runs, so `make model-params`, which stopped at
+the first run that did not pass, would have left the files of sf_cold and fs_hot from the old
+circuits. The target now runs all five corners, copies every parameter file that the bench wrote and
+exits with status 1 if any run did not pass. The five files were taken from runs of the same
+command, one a corner, in the working tree of revision ec92d97. The model's error at ss_cold comes
+from the timing bench's strobe, whose phase lines carry estimated loads (datasheet, section 7.3); it
+stays recorded there.
 
 ## 34 Replica's strobe input slow to reset with the longer switches
 
 With the data stage's switch at 0.8 um, the replica's RD came back up only 42.6 ps before the next
 CLK rise at sf_cold (timing bench, `gap_rd_clk_fall_ps`, in the model bench's run at that corner),
-against 575 ps at ss_cold. RD drives the strobe's first inverter, 3.5 um of gate against 1.5 um
-on a column's D, and only the data stage's long load pulled it up: 7.3 ns after AZB fell. Had RD still been low at the
-next CLK rise, the latches would have opened at once. The sign-off rows did not see it, since no
-read went wrong. A minimum PMOS on AZB in the replica now restores RD during auto-zero, while
-the data stage's footer is off: RD was back 0.49 ns after AZB fell and 6.85 ns before the next
+against 575 ps at ss_cold. RD drives the strobe's first inverter, 3.5 um of gate against 1.5 um on a
+column's D, and only the data stage's long load pulled it up: 7.3 ns after AZB fell. Had RD still
+been low at the next CLK rise, the latches would have opened at once. The sign-off rows did not see
+it, since no read went wrong. A minimum PMOS on AZB in the replica now restores RD during auto-zero,
+while the data stage's footer is off: RD was back 0.49 ns after AZB fell and 6.85 ns before the next
 CLK rise at sf_cold, and the smallest gap of the timing bench there was 167.9 ps (`tclsh
-benches/blocksim.tcl benches/blocks/timing.sp sf_cold`).
-The timing bench ran only inside the model bench and at the crossings, so no row of the sign-off
-saw the gap at sf_cold. Its bench and rows (`timing_order`, at least 100 ps, `timing_idle` and
-`timing_measures`) now sit in `benches/timing_rows.toml`, which both the sign-off and the crossings
-include, so the sign-off judges them at its five corners.
+benches/blocksim.tcl benches/blocks/timing.sp sf_cold`). The timing bench ran only inside the model
+bench and at the crossings, so no row of the sign-off saw the gap at sf_cold. Its bench and rows
+(`timing_order`, at least 100 ps, `timing_idle` and `timing_measures`) now sit in
+`benches/timing_rows.toml`, which both the sign-off and the crossings include, so the sign-off
+judges them at its five corners.
