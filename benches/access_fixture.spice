@@ -5,10 +5,7 @@
 * Included by benches/access.sp and benches/plots/access.sp, after the core's
 * netlists, so the plot shows the very history that the access bench reads.
 
-* supplies, the host's inputs on a supply of their own
-VDD   VDD   0 {vdd}
-VHOST VHOST 0 {vdd}
-VSS   VSS   0 0
+.include $ROOT/benches/host_loads.spice
 
 * 50 MHz CLK, rising at 30 ns and every 20 ns after
 VCLK CLKS 0 pulse(0 {vdd} 29.9n 200p 200p 9.8n 20n)
@@ -41,21 +38,5 @@ RA3 A3S A3 50
 
 XCORE CLK SLEEP RDEN READY A0 A1 A2 A3 PG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS agorom_core
 
-* kit cell inputs on every output
-XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
-XLQ1   Q1   VSS VSS VHOST VHOST NQ1   sky130_fd_sc_hd__buf_1
-XLQ2   Q2   VSS VSS VHOST VHOST NQ2   sky130_fd_sc_hd__buf_1
-XLQ3   Q3   VSS VSS VHOST VHOST NQ3   sky130_fd_sc_hd__buf_1
-XLQ4   Q4   VSS VSS VHOST VHOST NQ4   sky130_fd_sc_hd__buf_1
-XLQ5   Q5   VSS VSS VHOST VHOST NQ5   sky130_fd_sc_hd__buf_1
-XLQ6   Q6   VSS VSS VHOST VHOST NQ6   sky130_fd_sc_hd__buf_1
-XLQ7   Q7   VSS VSS VHOST VHOST NQ7   sky130_fd_sc_hd__buf_1
-XLQ8   Q8   VSS VSS VHOST VHOST NQ8   sky130_fd_sc_hd__buf_1
-XLQ9   Q9   VSS VSS VHOST VHOST NQ9   sky130_fd_sc_hd__buf_1
-XLQ10  Q10  VSS VSS VHOST VHOST NQ10  sky130_fd_sc_hd__buf_1
-XLQ11  Q11  VSS VSS VHOST VHOST NQ11  sky130_fd_sc_hd__buf_1
-XLQ12  Q12  VSS VSS VHOST VHOST NQ12  sky130_fd_sc_hd__buf_1
-XLQ13  Q13  VSS VSS VHOST VHOST NQ13  sky130_fd_sc_hd__buf_1
-XLQ14  Q14  VSS VSS VHOST VHOST NQ14  sky130_fd_sc_hd__buf_1
-XLQ15  Q15  VSS VSS VHOST VHOST NQ15  sky130_fd_sc_hd__buf_1
+* the PG output
 XLPG PG VSS VSS VHOST VHOST NPG sky130_fd_sc_hd__buf_1

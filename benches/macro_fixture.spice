@@ -5,10 +5,7 @@
 * Included by benches/wake.sp and benches/power.sp, after the netlists of the
 * array, the core and the macro, so both read the same wake and cycles.
 
-* supplies, the host's inputs on a supply of their own
-VDD   VDD   0 {vdd}
-VHOST VHOST 0 {vdd}
-VSS   VSS   0 0
+.include $ROOT/benches/host_loads.spice
 
 * 50 MHz CLK, held low for 300 ns from the fall at 420 ns, late in the first
 * wake's reads, so that the columns settle at their trip points
@@ -43,23 +40,7 @@ RPD PDS PD 50
 * macro
 XDUT CLK PD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 A0 A1 A2 A3 QV READY VDD VSS agorom
 
-* kit cell inputs on every output
-XLQ0   Q0   VSS VSS VHOST VHOST NQ0   sky130_fd_sc_hd__buf_1
-XLQ1   Q1   VSS VSS VHOST VHOST NQ1   sky130_fd_sc_hd__buf_1
-XLQ2   Q2   VSS VSS VHOST VHOST NQ2   sky130_fd_sc_hd__buf_1
-XLQ3   Q3   VSS VSS VHOST VHOST NQ3   sky130_fd_sc_hd__buf_1
-XLQ4   Q4   VSS VSS VHOST VHOST NQ4   sky130_fd_sc_hd__buf_1
-XLQ5   Q5   VSS VSS VHOST VHOST NQ5   sky130_fd_sc_hd__buf_1
-XLQ6   Q6   VSS VSS VHOST VHOST NQ6   sky130_fd_sc_hd__buf_1
-XLQ7   Q7   VSS VSS VHOST VHOST NQ7   sky130_fd_sc_hd__buf_1
-XLQ8   Q8   VSS VSS VHOST VHOST NQ8   sky130_fd_sc_hd__buf_1
-XLQ9   Q9   VSS VSS VHOST VHOST NQ9   sky130_fd_sc_hd__buf_1
-XLQ10  Q10  VSS VSS VHOST VHOST NQ10  sky130_fd_sc_hd__buf_1
-XLQ11  Q11  VSS VSS VHOST VHOST NQ11  sky130_fd_sc_hd__buf_1
-XLQ12  Q12  VSS VSS VHOST VHOST NQ12  sky130_fd_sc_hd__buf_1
-XLQ13  Q13  VSS VSS VHOST VHOST NQ13  sky130_fd_sc_hd__buf_1
-XLQ14  Q14  VSS VSS VHOST VHOST NQ14  sky130_fd_sc_hd__buf_1
-XLQ15  Q15  VSS VSS VHOST VHOST NQ15  sky130_fd_sc_hd__buf_1
+* the address, QV and READY outputs
 XLA0  A0    VSS VSS VHOST VHOST NA0   sky130_fd_sc_hd__buf_1
 XLA1  A1    VSS VSS VHOST VHOST NA1   sky130_fd_sc_hd__buf_1
 XLA2  A2    VSS VSS VHOST VHOST NA2   sky130_fd_sc_hd__buf_1

@@ -263,7 +263,8 @@ came from building that read, and are kept here because the plan changed with th
        at ff_hot in the read-1 hold.
      - minor
      - Each load has a switch on its supply side, and the long load's gate stays on VSS. The
-       switches sit above the loads, so what they release when they open lands on LY and LD.
+       switches sit between VDDR and the loads, so what they release when they open reaches Y
+       and D only through the long loads.
      - The hold bench's D, which must stay at least 90% of VDD, and a copy of it that prints D's
        maximum (1.986 V at ff_hot, schematic).
    * - 28

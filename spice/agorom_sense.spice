@@ -31,9 +31,10 @@ XCG7 X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * 1-read does not draw the load's current for the rest of the cycle. Y and
 * D then keep their levels on their own capacitance and the stage that pulls
 * them down. The loads are as long as the slice holds, so each switch also
-* sets part of its load's current. The switches sit above the loads, so the
-* charge that they release when they open lands on LY and LD, not on Y or D;
-* a load switched by its own gate, 1.95 um long, lifted D 0.4 V above VDDR.
+* sets part of its load's current. The switches sit between VDDR and the
+* loads, so the charge that they release when they open reaches Y and D only
+* through the long loads; a load switched by its own gate, 1.95 um long,
+* lifted D 0.4 V above VDDR.
 XMLS LY HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ with XML, 4.6 uA at ss_cold, 9.1 uA at tt: read power of every cell programmed
 XML  Y  VSS  LY   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the longest that the slice holds
 XMN Y  X    F    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ trip 0.76 V at ss_cold, Y light for a fast 0
