@@ -53,7 +53,9 @@ proc run_deck {name deck {params {}}} {
     puts $out [join [lrange $lines 1 end] "\n"]
     close $out
 
-    # ngspice writes its data files into the folder that it runs in
+    # ngspice writes its data files into the folder that it runs in. ROOT
+    # is set for it as signoff sets it, for the includes inside fixtures.
+    set env(ROOT) $root
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b run.sp >& run.log}]

@@ -394,3 +394,12 @@ bench and at the crossings, so no row of the sign-off saw the gap at sf_cold. It
 (`timing_order`, at least 100 ps, `timing_idle` and `timing_measures`) now sit in
 `benches/timing_rows.toml`, which both the sign-off and the crossings include, so the sign-off
 judges them at its five corners.
+
+## 35 Model bench without ROOT for a fixture's include
+
+When the supplies and Q loads of the macro's and the core's benches moved into
+`benches/host_loads.spice`, which `benches/access_fixture.spice` includes through `$ROOT`, the run
+of `.ci/run` on a clean clone of revision 7410e04 ended SIGNOFF FAIL: the model bench's copy of the
+access deck stopped at once ("Cannot read environmental variable ROOT"). `benches/model.tcl` put
+the project's path in place of `$ROOT` in the deck's own lines only, and ran ngspice without ROOT,
+which signoff sets for its own runs. It now sets ROOT for ngspice as signoff does.
