@@ -392,6 +392,12 @@ came from building that read, and are kept here because the plan changed with th
      - The macro script renames each block's device cells after the block as it reads it
        (doc/failures.md, note 51).
      - Macro DRC and LVS in ``signoff/macro.toml``.
+   * - 40
+     - At ss_cold a 1 after one 0 that follows many 1s misses the stretch access, residual and
+       margin rows.
+     - serious
+     - None. The datasheet states it and a 10 ns CLK low time (doc/failures.md, note 56).
+     - Listed in ``signoff/pending``.
 
 The planted fault of ``residual_history`` was chosen from slips run on the schematic at revision
 d4c2902 (mc bench at ss_cold, ``--samples 0``, column 0 from its schematic), each as a copy of the

@@ -62,7 +62,9 @@ XMKS BL Y   KA   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 * its threshold sits near the auto-zeroed trip at every corner (DC, 11 mV
 * below at ff_hot to 19 mV above at ss_cold, with both switches on). Its footer is
 * off during auto-zero, so D rests high without current and falls once, in
-* a 0-read, as soon as Y rises past trip.
+* a 0-read, as soon as Y rises past trip. At ss_cold a 1 after a single 0
+* that follows a long run of 1s starts with X below trip, so D dips and only
+* this load lifts it back before the latch takes the 1.
 XDLS LD HOLD VDDR VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=0.8  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ with XDL, half the sense load's current
 XDL  D  VSS  LD   VDDR sky130_fd_pr__pfet_01v8 W=0.42 L=1.95 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the longest that the slice holds
 XDN D  Y   G    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the sense NMOS

@@ -67,7 +67,7 @@ over the corners that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.6
 |-----------------------------------------------|-----------------|-----------------|-----------------|-------------|
 | Wrong bits, wake and read of the test code    | 0               | 0        | every corner    | extracted   |
 | Wake-up, PD fall to first correct word        | at most 150 ns  | 72.7 ns        | ss_cold       | extracted   |
-| Access time, CLK rise to Q within 10%, worst of sixteen outputs and of the history | at most 7 ns | 3.277 ns | ss_cold | extracted |
+| Access time, CLK rise to Q within 10%, worst of sixteen outputs over the access bench's history | at most 7 ns | 3.277 ns | ss_cold | extracted |
 | Read-1 hold, CLK high 30 ns                   | holds           | holds, 130.0 mV        | ff_hot          | extracted   |
 | Mismatch, reads of 0 and 1 right              | 40 of 40        | 40 of 40          | ss_cold, ff_hot | extracted   |
 | Power-down current                            | at most 2 uA    | 0.0120 uA          | ff_hot          | extracted   |
@@ -83,22 +83,29 @@ over the corners that its row names (tt; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.6
 | Q toward the wrong rail while a bit keeps its value (own row `q_once`) | at most 10% of VDD | 0.09% | ff_hot (all five) | extracted |
 | Read power with every cell programmed, read path's budget (own row `read_power_budget`) | at most 0.45 mW | 0.525 mW, open | tt | extracted |
 | Wrong outputs while every cell programmed is read (own row `power_code_reads`) | 0 | 0 | tt | extracted |
-| Residual on X at AZ fall over the step (own row `residual_history`) | at most 25% | 16.9%, at 1.539 V | ss_cold | extracted |
-| Decision margin over the step (own row `decision_margin`) | at least 75% | 76.9%, at 1.539 V  | ss_cold         | extracted   |
+| Residual on X at AZ fall over the step, mc bench's history (own row `residual_history`) | at most 25% | 16.9%, at 1.539 V | ss_cold | extracted |
+| Decision margin over the step, mc bench's history (own row `decision_margin`) | at least 75% | 76.9%, at 1.539 V  | ss_cold         | extracted   |
 | Reads with VDDR at 1.539 V (own row `read_low_rail`) | all right  | all right         | ss_cold         | extracted   |
 | Strobe after column 0's D, mean (own row `strobe_mean_ss`) | at least 280 ps | 752.7 ps | ss_cold | extracted |
 | Strobe after column 0's D, sigma (own row `strobe_sigma_ss`) | at most 70 ps | 69.7 ps | ss_cold | extracted |
 | Strobe after column 0's D, mean (own row `strobe_mean_ff`) | at least 120 ps | 386.3 ps | ff_hot | extracted |
 | Strobe after column 0's D, sigma (own row `strobe_sigma_ff`) | at most 30 ps | 25.1 ps | ff_hot | extracted |
 
-The stretch rows (access at most 4 ns, power-down current at most 0.5 uA) are met by the same
-figures. The two rows marked open stand in `signoff/pending` with their figures. Three recorded
-attempts each left them short (doc/attempts/access_fast.md and doc/attempts/read_power_budget.md),
-and analysis puts both out of reach of sizing. At ss_cold the timing bench puts column 0's D
-2.08 ns after CLK and Q follows LE by about 0.43 ns, so with the strobe's 280 ps the access time
-cannot fall below about 2.8 ns without a faster front end or bitline. Of the 292 uA that the read
-path draws at tt with every cell programmed, at most 15 uA does no work, against the 42.5 uA that
-the budget would need.
+The power-down stretch row (at most 0.5 uA) is met by the same figure. The access stretch row (at
+most 4 ns) is met only in the access bench's history. At ss_cold a 1 read after a single 0 that
+follows a long run of 1s is slower, and in a run of the whole macro extracted, outside the sign-off,
+three of the test code's own reads missed 4 ns (Q15 in row 11, Q1 in row 6 and Q3 in row 12). In
+that history the residual exceeds 25% and the decision margin falls below 75%, so the figures of
+`residual_history` and `decision_margin` hold for the mc bench's history only. The datasheet,
+section 3.2, gives the cause, and `signoff/pending` lists them.
+
+The two rows marked open stand in `signoff/pending` with their figures. Three recorded attempts each
+left them short (doc/attempts/access_fast.md and doc/attempts/read_power_budget.md), and analysis
+puts both out of reach of sizing. At ss_cold the timing bench puts column 0's D 2.08 ns after CLK
+and Q follows LE by about 0.43 ns, so with the strobe's 280 ps the access time cannot fall below
+about 2.8 ns without a faster front end or bitline. Of the 292 uA that the read path draws at tt
+with every cell programmed, at most 15 uA does no work, against the 42.5 uA that the budget would
+need.
 
 The block configurations judge each drawn block alone at the five corners, from its extraction.
 
@@ -116,7 +123,7 @@ The block configurations judge each drawn block alone at the five corners, from 
 | `signoff/macro.toml`   | DRC, LVS, LEF, rebuilt LEF | clean, match | pass      | no corner |
 | `signoff/macro.toml`   | `views_read`      | 0 wrong bits     | 0, wake-up 71.5 ns, 0.518 mW | tt |
 
-The access bench reads bit 0 through the worst history and times all sixteen outputs: a 1 and a 1,
+The access bench reads bit 0 through the history below and times all sixteen outputs: a 1 and a 1,
 two cycles with RDEN low, a 0 after a 1 as the first read after RDEN, six more 0s, then a 1 after
 seven 0s, a 1 after a 1, a 0 after a 1 and a 1 after a 0, while the other bits read the words of
 the same rows. Its access time is the worst of every read in which an output changes. The slowest

@@ -62,8 +62,8 @@ bench loads each of them with a kit buffer.
 |---------|-----------|----------------------------------------------------------------------------|
 | VDD     | supply    | 1.62 V to 1.98 V, always on                                                |
 | VSS     | supply    | ground                                                                     |
-| CLK     | input     | 50 MHz, 50% duty. A read evaluates while CLK is high                       |
-| PD      | input     | power-down, active high, asynchronous                                      |
+| CLK     | input     | 50 MHz, 50% duty. A read evaluates while CLK is high. CLK must stay low for at least 10 ns, as in every run, because the auto-zero settles in the low half (section 3.2) |
+| PD      | input     | power-down, active high, asynchronous. PD is the sequencer's only reset, so it must be held high while VDD ramps up |
 | Q[15:0] | output    | word, valid from the access time after CLK rises until the next CLK rise   |
 | A[3:0]  | output    | row of the word on Q                                                       |
 | QV      | output    | Q holds a wake-up word. Sample Q, A and QV at CLK's fall                   |
@@ -117,7 +117,8 @@ low WLEN raises one word line, and the replica's word line RWL with it. KICK fol
 0-read the cell has begun to pull the bitline when the step lands. An unprogrammed cell leaves the
 bitline alone, X stays a step above trip and the keeper regenerates the 1. A programmed cell pulls
 the bitline and X below trip, Y rises and the data stage, whose threshold sits near trip, pulls D
-low. D rests high, so it falls once, only in a 0-read.
+low. D rests high, so it falls once, only in a 0-read. At ss_cold, in a 1 that follows a single 0
+after a long run of 1s, D also falls and recovers before Q takes the 1 (below).
 
 The latches stay closed until the replica column has read its own programmed cell on a bitline
 heavier than any column's. Its data stage falls (RD), which opens every latch (LE), and Q takes
@@ -161,12 +162,13 @@ the gap out of its bitline figure.
 ![Read cycle at ss_cold](read_ss_cold.png)
 
 The timing below is given at the corners named. The access time counts from CLK rising through
-half of VDD to Q within 10% of its final value, worst of every read of bit 0 in the access bench's
-history in which Q0 changes (section 4).
+half of VDD to Q within 10% of its final value, worst of every read of the access bench's history
+in which an output changes (section 4). That history is not the worst for every output, as the
+end of this section shows.
 
 | Parameter                                         | Value     | Corner  | Source                                    |
 |---------------------------------------------------|-----------|---------|-------------------------------------------|
-| Access time, CLK rise to Q valid, worst history   | 3.277 ns  | ss_cold | access bench, sign-off run, Q2            |
+| Access time, CLK rise to Q valid, access bench    | 3.277 ns  | ss_cold | access bench, sign-off run, Q2            |
 | Access time, slowest 0 after a 1                  | 3.207 ns  | ss_cold | access bench, sign-off run                |
 | Access time at the typical corner                 | 1.978 ns  | tt      | access bench, sign-off run                |
 | Access time at the fast corner                    | 1.466 ns  | ff_hot  | access bench, sign-off run                |
@@ -183,6 +185,27 @@ The wake bench lets PD fall 0.5 ns after a CLK fall, the worst phase, and RDEN r
 fall. A PD pulse shorter than a CLK period still ends in a clean restart of the wake. The sequencer
 bench checks pulses of 3 ns to 8 ns in the power-good wait, mid-read and after READY (section 8).
 
+At ss_cold a 1 read after a single 0 that follows a long run of 1s is slower than any read of the
+access bench. Over the run of 1s the keeper lifts the bitline to VDDR, above the pre-charge level.
+The 0 that follows pulls the bitline down from VDDR, and Cc drags X far below trip. Pre-charge
+brings the bitline back only to VDD minus a threshold, so X stays below trip, and only the sense
+stage's long PMOS load lifts it during auto-zero. At ss_cold the auto-zero starts only once WLEN,
+RWL, PRE and KICK have returned, and it does not finish in the low half. In the 1-read that follows,
+D falls, and Q takes the 1 only after the data stage's PMOS load has lifted D again. The access
+bench holds at most four 1s before a 0 (columns 2 and 13) and the mc bench two, so neither bench
+reads this case.
+
+A run of the whole macro with every block extracted, reading the test code at ss_cold with CLK
+through 50 ohm and 200 ps edges and each Q on one sky130_fd_sc_hd__inv_1 input (outside the
+sign-off, its deck not kept), found three such reads of the test code slower than the stretch row's
+4 ns. They are Q15 in row 11, Q1 in row 6 and Q3 in row 12, whose bits hold ten, five and six 1s
+before the single 0. With four sky130_fd_sc_hd__inv_4 inputs and 30 fF on each output, the same
+reads stayed within the 7 ns row. In the same run at every corner, every word was right at CLK's
+fall. In an extracted read slice of the core at ss_cold, the residual on X at AZ's fall in such a
+read exceeded 25% of the step and the decision margin fell below 75% (doc/failures.md, note 56), so
+the own rows of section 6 fail in this history. The auto-zero needs the whole low half for it, and a
+low half shorter than 10 ns can slow this read past the 7 ns row or read the 1 as 0.
+
 ## 4 Electrical characteristics
 
 Each row below is a row of the specification or an own row, with its limit, the worst figure over
@@ -196,8 +219,8 @@ from its routed netlist.
 |------------------------------------------------|-----------------|---------------|-----------------|--------|
 | Wrong bits, wake and read of the test code     | 0               | 0             | every corner    | wake   |
 | Wake-up, PD fall to first correct word         | at most 150 ns  | 72.7 ns       | ss_cold         | wake   |
-| Access time, CLK rise to Q within 10%          | at most 7 ns    | 3.277 ns      | ss_cold         | access |
-| Access time, stretch                           | at most 4 ns    | 3.277 ns      | ss_cold         | access |
+| Access time, CLK rise to Q within 10% (1)      | at most 7 ns    | 3.277 ns      | ss_cold         | access |
+| Access time, stretch (1)                       | at most 4 ns    | missed        | ss_cold         | whole macro |
 | Read-1 hold, 15 programmed cells, CLK high 30 ns | holds         | holds, 130.0 mV | ff_hot        | hold   |
 | Mismatch, reads of 0 and 1 right               | 40 of 40        | 40 of 40      | ss_cold, ff_hot | mc     |
 | Power-down current, PD high                    | at most 2 uA    | 0.0120 uA     | ff_hot          | pdcur  |
@@ -210,12 +233,12 @@ from its routed netlist.
 | Sequencer worst slack, slow Liberty, 5% derate | at least 0 ns   | 0.529 ns      | ss_n40C_1v60    | seqflow |
 | Sequencer worst slack, fast Liberty, 5% derate | at least 0 ns   | 0.125 ns      | ff_n40C_1v95    | seqflow |
 | Sequencer routing violations                   | 0               | 0             | no corner       | seqflow |
-| Access time, worst history, sixteen outputs (own row, open) | at most 2.5 ns | 3.277 ns | ss_cold   | access |
+| Access time, sixteen outputs (own row, open) (1) | at most 2.5 ns | 3.277 ns    | ss_cold         | access |
 | Q toward the wrong rail, bit kept (own row)    | at most 10% of VDD | 0.09%      | ff_hot (all five) | access |
 | Read power, every cell programmed, read path's budget (own row, open) | at most 0.45 mW | 0.525 mW | tt | power |
 | Wrong outputs, every cell programmed (own row) | 0               | 0             | tt              | power  |
-| Residual on X at AZ fall over the step (own row) | at most 25%   | 16.9%         | ss_cold, 1.539 V | mc    |
-| Decision margin over the step (own row)        | at least 75%    | 76.9%         | ss_cold, 1.539 V | mc    |
+| Residual on X at AZ fall over the step (own row) (2) | at most 25% | 16.9%       | ss_cold, 1.539 V | mc    |
+| Decision margin over the step (own row) (2)    | at least 75%    | 76.9%         | ss_cold, 1.539 V | mc    |
 | Reads with VDDR at 1.539 V (own row)           | all right       | all right     | ss_cold         | mc     |
 | Strobe after column 0's D, mean (own row)      | at least 280 ps | 752.7 ps      | ss_cold, 40 samples | mc |
 | Strobe after column 0's D, sigma (own row)     | at most 70 ps   | 69.7 ps       | ss_cold, 40 samples | mc |
@@ -225,6 +248,15 @@ from its routed netlist.
 | No wrong word line, decoder alone (own row)    | 0               | 0             | every corner    | decoder |
 | Smallest gap between ordered phase edges, timing block alone (own row) | at least 100 ps | 123.7 ps | ff_hot | timing |
 | Phases idle with RDEN low, failed measurements (own rows) | 1 and 0 | 1 and 0      | every corner    | timing |
+
+(1) 3.277 ns is the worst read of the access bench's history, and the 7 ns row held in every run
+with CLK low for 10 ns. At ss_cold a 1 read after a single 0 that follows a long run of 1s is
+slower, and three of the test code's own reads miss the stretch row's 4 ns in a run of the whole
+macro (section 3.2). `signoff/pending` lists the miss.
+
+(2) The figures hold for the mc bench's history (section 6). At ss_cold, after a 0 that follows a
+long run of 1s, the residual exceeds 25% and the margin falls below 75%, so both rows fail in that
+history (section 3.2). `signoff/pending` lists the miss.
 
 Two own rows are open (`signoff/pending`). Three recorded attempts left each short, and analysis
 puts both beyond sizing: the access time needs column 0's D about 0.3 ns sooner at ss_cold, and the
@@ -294,7 +326,7 @@ plot below shows the VDD current and VDDR during the wake at ss_cold and ff_hot 
 ## 6 Mismatch margins
 
 The mc bench reads column 0, driven by the timing block, the decoder and the replica, all
-extracted, through the worst history: RDEN rises in the low half before the first read, as after
+extracted, through the history below. RDEN rises in the low half before the first read, as after
 a wake, so the first auto-zero starts from X and Y at VDDR. Bit 0 then reads a 0 first, 0s up to a
 0 after six 0s, a 1 after seven 0s, a 1 after a 1, a 0 after a 1, a 1 after a 0 and a 1 after two
 1s, and once more after 400 ns of auto-zero, whose X sets the settled trip point. The margins below
@@ -319,6 +351,10 @@ the replica's read cell, fourteen times a data cell's gate area, brought LE's do
 (doc/attempts/strobe.md). Without mismatch, with VDDR at 1.539 V, the decision margin is 76.9% and
 the residual 16.9%, against 83.0% and 11.8% at revision 3986d0d (doc/failures.md, note 48).
 
+These margins hold for the mc bench's history, whose 0 after a 1 follows two 1s. At ss_cold, after a
+0 that follows a long run of 1s, the residual exceeds 25% and the decision margin falls below 75%
+(section 3.2).
+
 ## 7 Real-number model
 
 `rtl/agorom_model.sv` is a model of the whole macro for chip-level simulation in Icarus Verilog. It
@@ -328,7 +364,8 @@ discharges, PG from the rail, and each column's read as equations: the pre-charg
 step, the cell's discharge of the bitline against the keeper and the trip decision. The latches open
 at the replica's strobe, `t_clk_le` after CLK rises and only while CLK is high, and close at CLK's
 fall, so Q moves at most once in a read. A 0 that would be decided after CLK's fall is lost, as the
-auto-zero loses it in the column. The words come from `rom/code.hex`.
+auto-zero loses it in the column. The words come from `rom/code.hex`. The model reads every history
+alike, so it gives the slow 1 of section 3.2 the access time of any other 1.
 
 ### 7.1 Use
 

@@ -595,3 +595,31 @@ The strobe's sigma at ss_cold rose from 67.5 ps to 69.7 ps against the row's 70 
 margin at 1.539 V fell from 77.1% to 76.9% against 75%. All three rows of the strobe and the margin
 still pass, with little room; which edge of the extracted header or clamp moved the strobe was not
 isolated, and no change was made for it.
+
+## 56 Slow 1 after a 0 that follows a long run of 1s
+
+A run of the whole macro with every block extracted, reading the test code at ss_cold with each Q
+on one sky130_fd_sc_hd__inv_1 input (outside the sign-off, its deck not kept), found three reads
+slower than the stretch row's 4 ns. Q15 took 4.79 ns in row 11, Q1 4.71 ns in row 6 and Q3 4.39 ns
+in row 12, each a 1 read after a single 0 that follows ten, five and six 1s. After three 1s the same
+read took 3.73 ns, and every other read at most 3.38 ns. With four sky130_fd_sc_hd__inv_4 inputs and
+30 fF on each output the three took 6.13 ns, 6.04 ns and 5.73 ns, within the 7 ns row, and every
+word was right at CLK's fall at every corner. The sign-off's 3.277 ns is the access bench's, whose
+history holds at most four 1s before a 0, and the mc bench holds two.
+
+Over a long run of 1s the keeper lifts the bitline to VDDR, above the pre-charge level. The 0 that
+follows pulls the bitline down from VDDR and Cc drags X far below trip. Pre-charge brings the
+bitline back only to VDD minus a threshold, so only the sense stage's long PMOS load lifts X during
+auto-zero, and at ss_cold the auto-zero starts about 5 ns after CLK falls, once WLEN, RWL, PRE and
+KICK have returned. A read slice of the core at ss_cold (the header, the power-good cell, the timing
+block, the decoder, the replica and columns 0 and 15, all extracted, with the trip taken after 400
+ns of auto-zero as in the mc bench) showed it. A 1 after a 0 that followed two 1s started 8% of the
+step below trip, with a decision margin of 99%, D staying high and 3.24 ns of access. With eight 1s
+before the 0, X started 68% of the step below trip, the margin was 47%, D fell to about 0.02 V
+before the data stage's load lifted it, and the access took 4.80 ns. Over 40 fixed-seed mismatch
+samples of that read the worst margin was 35%. With the low half cut to 9 ns of the 20 ns period the
+read took 7.40 ns with the heavier load, and with 8 ns the 1 was read as 0 in both columns.
+
+No circuit was changed. The datasheet states the case, gives 3.277 ns as the worst of the access
+bench's history and asks for CLK to stay low for at least 10 ns, and `signoff/pending` lists the
+stretch access row and the residual and margin rows as missed after a long run of 1s.
